@@ -1,0 +1,43 @@
+# Tarsel: build every primitive cell from its parameter set, test, and sign off
+
+PDK_ROOT ?= /opt/pdk
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+BUILD    := build
+CELLS    := $(sort $(basename $(notdir $(wildcard cells/*.tcl))))
+LIB      := $(wildcard lib/*.tcl)
+
+LAYOUTS  := $(CELLS:%=$(BUILD)/mag/%.mag)
+NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
+
+.PHONY: all cells signoff test clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: cells
+
+cells: $(LAYOUTS) $(NETLISTS)
+
+# Magic runs in its own empty folder, so that 'load' never picks up a stale cell
+$(BUILD)/mag/%.mag $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym &: cells/%.tcl $(LIB)
+	@mkdir -p $(BUILD)/work/$*
+	cd $(BUILD)/work/$* && TARSEL_CELL=$(abspath $<) TARSEL_OUT=$(abspath $(BUILD)) \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath lib/build.tcl) </dev/null >magic.log 2>&1 \
+	  || { tail -20 magic.log; exit 1; }
+
+# xschem can exit 1 with no netlist when runs start together, so a missing netlist fails here
+$(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
+	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+	  -o $(abspath $(BUILD)/spice) $< >$(BUILD)/spice/$*.log 2>&1 || true
+	@test -s $@ || { cat $(BUILD)/spice/$*.log; echo "no netlist for $*"; exit 1; }
+
+signoff: cells
+	signoff run signoff/primitives.toml
+
+test:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,121 @@
+# Parameter-set files and the build of one cell from them
+
+namespace eval tarsel::cell {
+    variable primitives {fet_array guard_ring}
+}
+
+# Read a parameter-set file. It is data, not a script: comment lines and one dict holding parts.
+proc tarsel::cell::read {path} {
+    variable primitives
+    if {![file exists $path]} {
+        error "cell file $path does not exist"
+    }
+    set name [file rootname [file tail $path]]
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "cell file $path: the cell name '$name' must be lower case letters, digits and underscores"
+    }
+    set handle [open $path]
+    set text [::read $handle]
+    close $handle
+
+    set body {}
+    foreach line [split $text \n] {
+        if {[regexp {^\s*#} $line]} { continue }
+        append body $line \n
+    }
+    if {[catch {dict size $body}] || ![info complete $body]} {
+        error "cell file $path is garbled: expected 'parts {PRIMITIVE {PARAMS} ...}' after the comments"
+    }
+    foreach key [dict keys $body] {
+        if {$key ne "parts"} {
+            error "cell file $path: unknown key '$key'; the only key is parts"
+        }
+    }
+    if {![dict exists $body parts]} {
+        error "cell file $path has no parts"
+    }
+    set parts [dict get $body parts]
+    if {[catch {llength $parts} count] || $count == 0 || $count % 2} {
+        error "cell file $path is garbled: parts must hold PRIMITIVE {PARAMS} pairs"
+    }
+    foreach {primitive params} $parts {
+        if {$primitive ni $primitives} {
+            error "cell file $path: unknown primitive '$primitive'; known primitives are [join $primitives {, }]"
+        }
+        if {[catch {dict size $params}]} {
+            error "cell file $path is garbled: the parameters of $primitive are not a dict"
+        }
+    }
+    return [dict create name $name parts $parts]
+}
+
+# Draw every part into the current Magic cell and merge their descriptions.
+# A ring given 'around previous' surrounds the part drawn just before it.
+proc tarsel::cell::draw {cell} {
+    tarsel::draw::new_cell
+    set ports {}
+    set devices {}
+    set bbox {}
+    set core {}
+    set previous {}
+    set pins {}
+    set drawn {}
+    foreach {primitive params} [dict get $cell parts] {
+        if {[dict exists $params around] && [dict get $params around] eq "previous"} {
+            if {$previous eq ""} {
+                error "[dict get $cell name]: 'around previous' on the first part"
+            }
+            # A p ring keeps its clearance from the nwell of the part inside, not from its core
+            set inside core
+            if {[dict exists $previous well] && [dict get $previous well] eq "n"
+                    && (![dict exists $params type] || [dict get $params type] eq "p")} {
+                set inside bbox
+            }
+            dict set params around [dict get $previous $inside]
+        }
+        set part [tarsel::$primitive $params]
+        foreach port [dict get $part ports] {
+            if {$port ni $ports} {
+                lappend ports $port
+            }
+        }
+        foreach device [dict get $part devices] {
+            dict set device name M[expr {[llength $devices] + 1}]
+            lappend devices $device
+        }
+        dict for {port shapes} [dict get $part pins] {
+            foreach shape $shapes {
+                dict lappend pins $port $shape
+            }
+        }
+        set bbox [tarsel::draw::grow $bbox [dict get $part bbox]]
+        set core [tarsel::draw::grow $core [dict get $part core]]
+        set previous $part
+        lappend drawn $part
+    }
+    return [dict create name [dict get $cell name] ports $ports devices $devices pins $pins \
+        bbox $bbox core $core parts $drawn]
+}
+
+# Build one cell in Magic: layout, symbol and schematic, and the description for tests
+proc tarsel::cell::build {path outdir} {
+    set cell [read $path]
+    set name [dict get $cell name]
+    foreach folder {mag xschem desc} {
+        file mkdir [file join $outdir $folder]
+    }
+    set magfile [file join $outdir mag $name.mag]
+    file delete -force $magfile
+
+    drc off
+    load $name -force
+    set description [draw $cell]
+    save $magfile
+    tarsel::views::write $name $description [file join $outdir xschem]
+
+    set handle [open [file join $outdir desc $name.tcl] w]
+    puts $handle "# Written by tarsel::cell::build from [file tail $path]"
+    puts $handle [list set description $description]
+    close $handle
+    return $description
+}

@@ -1,0 +1,257 @@
+# fet_array: a tapped array of one 1.8 V MOSFET flavour
+
+namespace eval tarsel::fet {
+    # Magic layers of each flavour: channel, diffusion, diffusion contact, tap, tap contact
+    variable layers {
+        nfet_01v8      {nfet    ndiff ndc psd psc}
+        nfet_01v8_lvt  {nfetlvt ndiff ndc psd psc}
+        pfet_01v8      {pfet    pdiff pdc nsd nsc}
+        pfet_01v8_lvt  {pfetlvt pdiff pdc nsd nsc}
+    }
+    variable max_w 10.0
+    variable max_l 20.0
+}
+
+proc tarsel::fet::devices {} {
+    variable layers
+    return [dict keys $layers]
+}
+
+# Smallest gate length of a flavour
+proc tarsel::fet::min_l {device} {
+    if {$device eq "pfet_01v8_lvt"} {
+        return [tarsel::rules::get pfetlvt_length]
+    }
+    return [tarsel::rules::get poly_width]
+}
+
+proc tarsel::fet::spec {} {
+    variable max_w
+    variable max_l
+    return [list \
+        [list kit    sky130A      enum $tarsel::params::kits] \
+        [list device nfet_01v8    enum [devices]] \
+        [list w      0.42         real [tarsel::rules::get fet_width] $max_w] \
+        [list l      0.15         real [tarsel::rules::get poly_width] $max_l] \
+        [list nf     1            int 1 64] \
+        [list rows   1            int 1 16] \
+        [list nets   {}           nets {S D G B}] \
+        [list origin {0 0}        point]]
+}
+
+proc tarsel::fet_array {{given {}}} {
+    set p [tarsel::params::resolve fet_array [tarsel::fet::spec] $given]
+    dict with p {}
+    set low [tarsel::fet::min_l $device]
+    if {$l < $low - 1e-9} {
+        error "fet_array: l = $l is out of range; legal range for $device is $low to $tarsel::fet::max_l um"
+    }
+    lassign [dict get $tarsel::fet::layers $device] channel diff diffcont tap tapcont
+    set pmos [string match pfet* $device]
+    set pcd [tarsel::rules::get [expr {$pmos ? "polycont_pdiff_space" : "polycont_diff_space"}]]
+
+    set c   [tarsel::rules::get licon_size]
+    set cg  [tarsel::rules::get licon_gate_space]
+    set de  [tarsel::rules::get diff_licon_enclosure]
+    set dend [tarsel::rules::get diff_licon_end]
+    set lie [tarsel::rules::get li_licon_end]
+    set lis [tarsel::rules::get li_space]
+    set m1e [tarsel::rules::get met1_mcon_enclosure]
+    set m1end [tarsel::rules::get met1_mcon_end]
+    set m1s [tarsel::rules::get met1_space]
+    set pce [tarsel::rules::get poly_licon_enclosure]
+    set pcend [tarsel::rules::get poly_licon_end]
+    set ds  [tarsel::rules::get diff_space]
+    set tend [tarsel::rules::get tap_licon_end]
+    set endcap [tarsel::rules::get poly_endcap]
+    set wellenc [tarsel::rules::get nwell_pdiff_enclosure]
+    set half [expr {$c / 2.0}]
+    set m1half [expr {$half + $m1e}]
+
+    # columns of source and drain contacts, at contacted gate pitch
+    set pitch [expr {$l + $c + 2 * $cg}]
+    set columns {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        lappend columns [expr {$k * $pitch}]
+    }
+    set xfirst [lindex $columns 0]
+    set xlast [lindex $columns end]
+    set diff_x0 [expr {$xfirst - $half - $de}]
+    set diff_x1 [expr {$xlast + $half + $de}]
+
+    # li straps at the ends: gate on the left, body on the right, each with a met1 pad clear of the columns
+    set strap_gap [expr {$m1half + $m1s + $m1e}]
+    set gstrap_x1 [expr {$xfirst - $strap_gap}]
+    set gstrap_x0 [expr {$gstrap_x1 - $c}]
+    set bstrap_x0 [expr {$xlast + $strap_gap}]
+    set bstrap_x1 [expr {$bstrap_x0 + $c}]
+
+    # Rows alternate so that two rows share one gate bar and two rows share one tap:
+    # tap, row 0, gate bar, row 1, tap, row 2, gate bar, ...
+    set bar_low [expr {$pcd - $pce}]
+    set pc_low $pcd
+    set pc_high [expr {$pcd + $c}]
+    set bar_high [expr {$pc_high + $pce}]
+    set tap_gap $ds
+    set tap_h $c
+    set y [expr {$tap_h + $tap_gap}]
+    set rowy {}
+    set taps [list [list 0 $tap_h]]
+    set bars {}
+    for {set r 0} {$r < $rows} {incr r} {
+        lappend rowy $y
+        set top [expr {$y + $w}]
+        if {$r % 2 == 0} {
+            lappend bars [list [expr {$top + $bar_low}] [expr {$top + $pc_low}] [expr {$top + $pc_high}] [expr {$top + $bar_high}]]
+            set y [expr {$top + $pc_high + $pcd}]
+        } else {
+            set tap0 [expr {$top + $tap_gap}]
+            lappend taps [list $tap0 [expr {$tap0 + $tap_h}]]
+            set y [expr {$tap0 + $tap_h + $tap_gap}]
+        }
+    }
+    set ybottom [lindex $rowy 0]
+    set ytop [expr {[lindex $rowy end] + $w}]
+
+    # buses: source below the rows over the first tap, drain above the rows
+    set sbus_y1 [expr {$ybottom - $m1s}]
+    set sbus_y0 [expr {$sbus_y1 - 2 * $m1half}]
+    set dbus_y0 [expr {$ytop + $m1s}]
+    set dbus_y1 [expr {$dbus_y0 + 2 * $m1half}]
+
+    # gate and body pads on their straps, taller than their contact to meet met1.6
+    set pad_h [expr {ceil(max($c + 2 * $m1end, [tarsel::rules::get met1_area] / ($c + 2 * $m1e)) * 100 - 1e-6) / 100.0}]
+    set gmid [expr {([lindex $bars 0 1] + [lindex $bars 0 2]) / 2.0}]
+    set bmid [expr {([lindex $taps 0 0] + [lindex $taps 0 1]) / 2.0}]
+    set gpad [list [expr {$gstrap_x0 - $m1e}] [expr {$gmid - $pad_h / 2.0}] [expr {$gstrap_x1 + $m1e}] [expr {$gmid + $pad_h / 2.0}]]
+    set bpad [list [expr {$bstrap_x0 - $m1e}] [expr {$bmid - $pad_h / 2.0}] [expr {$bstrap_x1 + $m1e}] [expr {$bmid + $pad_h / 2.0}]]
+
+    set wellmargin [expr {$pmos ? $wellenc : 0.0}]
+    set shift_x [expr {$wellmargin - [lindex $gpad 0]}]
+    set shift_y [expr {$wellmargin - min(0.0, $sbus_y0, [lindex $bpad 1], [lindex $gpad 1])}]
+    lassign $origin ox oy
+    tarsel::draw::begin [list [expr {$ox + $shift_x}] [expr {$oy + $shift_y}]]
+
+    # diffusion rows with their gates and contacts
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx0 [expr {[lindex $columns $k] + $half + $cg}]
+        lappend gates [list $gx0 [expr {$gx0 + $l}]]
+    }
+    for {set r 0} {$r < $rows} {incr r} {
+        set y0 [lindex $rowy $r]
+        set y1 [expr {$y0 + $w}]
+        tarsel::draw::rect $diff $diff_x0 $y0 $diff_x1 $y1
+        if {$r % 2 == 0} {
+            set bar [lindex $bars [expr {$r / 2}]]
+            set poly_y0 [expr {$y0 - $endcap}]
+            set poly_y1 [lindex $bar 0]
+        } else {
+            set bar [lindex $bars [expr {$r / 2}]]
+            set poly_y0 [lindex $bar 3]
+            set poly_y1 [expr {$y1 + $endcap}]
+        }
+        foreach gate $gates {
+            lassign $gate gx0 gx1
+            tarsel::draw::rect poly $gx0 $poly_y0 $gx1 $poly_y1
+            tarsel::draw::rect $channel $gx0 $y0 $gx1 $y1
+        }
+        foreach x $columns {
+            tarsel::draw::rect $diffcont [expr {$x - $half}] [expr {$y0 + $dend}] [expr {$x + $half}] [expr {$y1 - $dend}]
+            tarsel::draw::rect li [expr {$x - $half}] [expr {$y0 + $dend - $lie}] [expr {$x + $half}] [expr {$y1 - $dend + $lie}]
+            tarsel::draw::rect mcon [expr {$x - $half}] [expr {$y0 + $dend}] [expr {$x + $half}] [expr {$y1 - $dend}]
+        }
+    }
+
+    # gate bars: poly with a contact strip, li out to the gate strap
+    set gx_first [lindex $gates 0 0]
+    set gx_last [lindex $gates end 1]
+    set pc_x0 $gx_first
+    set pc_x1 $gx_last
+    if {$pc_x1 - $pc_x0 < $c} {
+        set middle [expr {($pc_x0 + $pc_x1) / 2.0}]
+        set pc_x0 [expr {$middle - $half}]
+        set pc_x1 [expr {$middle + $half}]
+    }
+    foreach bar $bars {
+        lassign $bar b0 p0 p1 b1
+        tarsel::draw::rect poly [expr {$pc_x0 - $pcend}] $b0 [expr {$pc_x1 + $pcend}] $b1
+        tarsel::draw::rect pc $pc_x0 $p0 $pc_x1 $p1
+        tarsel::draw::rect li $gstrap_x0 $p0 [expr {$pc_x1 + $lie}] $p1
+    }
+    set g_y0 [lindex $bars 0 1]
+    set g_y1 [lindex $bars end 2]
+    tarsel::draw::rect li $gstrap_x0 $g_y0 $gstrap_x1 $g_y1
+
+    # taps: contacted strips, joined on li by the body strap and stopping short of it to keep
+    # their implant inside the pad
+    set tap_x0 $diff_x0
+    set tap_x1 $bstrap_x0
+    foreach span $taps {
+        lassign $span t0 t1
+        tarsel::draw::rect $tap $tap_x0 $t0 $tap_x1 $t1
+        tarsel::draw::rect $tapcont [expr {$tap_x0 + $tend}] $t0 [expr {$tap_x1 - $tend}] $t1
+        tarsel::draw::rect li [expr {$tap_x0 + $tend - $lie}] $t0 $tap_x1 $t1
+    }
+    set b_y0 [lindex $taps 0 0]
+    set b_y1 [lindex $taps end 1]
+    tarsel::draw::rect li $bstrap_x0 $b_y0 $bstrap_x1 $b_y1
+
+    # met1 columns: sources run down to the source bus, drains up to the drain bus
+    for {set k 0} {$k <= $nf} {incr k} {
+        set x [lindex $columns $k]
+        if {$k % 2 == 0} {
+            tarsel::draw::rect metal1 [expr {$x - $m1half}] $sbus_y0 [expr {$x + $m1half}] $ytop
+        } else {
+            tarsel::draw::rect metal1 [expr {$x - $m1half}] $ybottom [expr {$x + $m1half}] $dbus_y1
+        }
+    }
+    set last_s [expr {$nf % 2 == 0 ? $xlast : $xlast - $pitch}]
+    set first_d [lindex $columns 1]
+    set last_d [expr {$nf % 2 == 1 ? $xlast : $xlast - $pitch}]
+    set sbus [list [expr {$xfirst - $m1half}] $sbus_y0 [expr {$last_s + $m1half}] $sbus_y1]
+    set dbus [list [expr {$first_d - $m1half}] $dbus_y0 [expr {$last_d + $m1half}] $dbus_y1]
+    tarsel::draw::rect metal1 {*}$sbus
+    tarsel::draw::rect metal1 {*}$dbus
+
+    # gate and body pads
+    tarsel::draw::rect mcon $gstrap_x0 [expr {$gmid - $half}] $gstrap_x1 [expr {$gmid + $half}]
+    tarsel::draw::rect mcon $bstrap_x0 [expr {$bmid - $half}] $bstrap_x1 [expr {$bmid + $half}]
+    tarsel::draw::rect metal1 {*}$gpad
+    tarsel::draw::rect metal1 {*}$bpad
+
+    set core $tarsel::draw::extent
+    if {$pmos} {
+        lassign $core x0 y0 x1 y1
+        tarsel::draw::rect nwell [expr {$x0 - $wellenc}] [expr {$y0 - $wellenc}] [expr {$x1 + $wellenc}] [expr {$y1 + $wellenc}]
+        set bbox [list [expr {$x0 - $wellenc}] [expr {$y0 - $wellenc}] [expr {$x1 + $wellenc}] [expr {$y1 + $wellenc}]]
+    } else {
+        set bbox $core
+    }
+
+    dict with nets {}
+    tarsel::draw::pin $S metal1 {*}$sbus
+    tarsel::draw::pin $D metal1 {*}$dbus
+    tarsel::draw::pin $G metal1 {*}$gpad
+    tarsel::draw::pin $B metal1 {*}$bpad
+
+    set total_w [format %.3f [expr {$w * $nf * $rows}]]
+    set ports {}
+    set pins {}
+    foreach {net shape} [list $S $sbus $D $dbus $G $gpad $B $bpad] {
+        if {$net ni $ports} {
+            lappend ports $net
+        }
+        dict lappend pins $net [list metal1 {*}[tarsel::draw::placed $shape]]
+    }
+    return [dict create \
+        kind fet_array \
+        bbox [tarsel::draw::placed $bbox] \
+        core [tarsel::draw::placed $core] \
+        well [expr {$pmos ? "n" : "p"}] \
+        ports $ports \
+        pins $pins \
+        devices [list [dict create \
+            name M1 device $device W $total_w L [format %.3f $l] nf [expr {$nf * $rows}] \
+            pins [list D $D G $G S $S B $B]]]]
+}

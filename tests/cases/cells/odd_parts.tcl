@@ -1,0 +1,4 @@
+# parts with a primitive but no parameters
+parts {
+    fet_array
+}

@@ -1,0 +1,78 @@
+# Tarsel
+
+Tarsel is a library of Magic Tcl procs that draw parameterised analog primitives for the
+SKY130 1.8 V devices. One call of a primitive paints the layout, writes the cell's xschem
+symbol and schematic, and returns the pin positions that the next level routes to. The
+library is being proved on `linamp`, the class-AB linear stage of an envelope-tracking supply
+modulator on a 1.8 V supply. The amplifier is not built yet.
+
+## What it needs
+
+| tool | the library targets | found on this machine |
+|---|---|---|
+| Magic | 8.3 | 8.3.629 |
+| xschem | 3.4 | 3.4.7 |
+| netgen | | 1.5.321 |
+| KLayout | | 0.30.8 |
+| ngspice | | 45 |
+| `signoff` | | 1.6c |
+| Tcl with tcltest, GNU Make | | Tcl 8.6.16, Make 4.4.1 |
+
+The versions found here are the ones the library targets, so nothing differs. The kit is
+sky130A under `$PDK_ROOT`, whose Magic, xschem and netgen set-ups are used as installed.
+
+`signoff` is a required tool. It is the project's sign-off and the only judge of DRC (Magic's
+full deck and KLayout's sky130 deck), LVS, extraction and the specification table. Its last
+line gives the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that
+everything that failed is an open item of `signoff/pending`.
+
+## Commands
+
+On a fresh machine, from the repository's root:
+
+    make signoff    # build every layout and netlist from source, then signoff run on every configuration
+    make test       # unit tests; the last line is 'N passed, N failed'
+
+`.ci/run` installs what the job uses, runs both, and prints the open items.
+
+## How a cell is built
+
+Each file in `cells/` is a parameter set: one or more primitive calls drawn into one cell.
+
+```
+# n ring around a four-finger pfet_01v8 array, sharing its well
+parts {
+    fet_array {device pfet_01v8 w 1 l 0.5 nf 4 rows 1}
+    guard_ring {type n around previous net B}
+}
+```
+
+`make cells` runs Magic in batch on each file (`lib/build.tcl`), which saves
+`build/mag/CELL.mag` and writes `build/xschem/CELL.sym` and `CELL.sch`. xschem netlists the
+schematic into `build/spice/CELL.spice`, the LVS schematic. `signoff/primitives.toml` lists
+every cell for drc, lvs and pex.
+
+## Primitives
+
+| primitive | file | parameters |
+|---|---|---|
+| `fet_array` | `lib/fet.tcl` | `device` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt), `w` per finger (0.42 um to 10 um), `l` (0.15 um, or 0.35 um for pfet_01v8_lvt, to 20 um), `nf` (1 to 64), `rows` (1 to 16), `nets`, `origin` |
+| `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `origin` |
+
+Every value is checked before anything is drawn. A value outside its range, an unknown
+device or parameter, and any kit other than sky130A (the test uses the made-up `nokit`) stop
+the call with a message that names the parameter and its legal range. Design-rule values are
+kept once, in `lib/rules.tcl`, with their names from the SkyWater SKY130 design rules.
+
+In a `fet_array` the fingers share source and drain diffusion. Rows alternate in direction
+so that two rows share one gate bar and two rows share one body tap. Sources run down on met1
+to the `S` bus, drains run up to the `D` bus, gates join on li to the `G` pad and taps join on
+li to the `B` pad. A `guard_ring` is a contacted tap loop with li and met1 on every side. A
+side that abuts a neighbour's ring can be left out, so that the two rings share one tap strip.
+
+## Open items
+
+`signoff/pending` lists every part of the plan that is not built or not met yet. The
+characterisation rows of `signoff/primitives.toml` stay open until the mirror, pair, ladder
+and MIM primitives and their benches exist. The design review and its follow-up are tracked
+in `doc/design_review.rst`.
