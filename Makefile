@@ -1,6 +1,8 @@
 # Tarsel: build every primitive cell from its parameter set, test, and sign off
 
-PDK_ROOT ?= /opt/pdk
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; it must name the folder that holds sky130A)
+endif
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build

@@ -77,28 +77,19 @@ proc tarsel::params::check {who key value kind args} {
             return $value
         }
         box {
-            if {[catch {llength $value} count] || $count != 4} {
-                error "$who: $key = '$value' is not a box; give {x0 y0 x1 y1} in um with x0 < x1 and y0 < y1"
-            }
-            foreach number $value {
-                if {![string is double -strict $number] || ![tarsel::rules::on_grid $number]} {
-                    error "$who: $key = '$value' is not a box on the 0.005 um grid; give {x0 y0 x1 y1} in um with x0 < x1 and y0 < y1"
-                }
+            set hint "give {x0 y0 x1 y1} in um on the 0.005 um grid with x0 < x1 and y0 < y1"
+            if {![grid_numbers $value 4]} {
+                error "$who: $key = '$value' is not a box; $hint"
             }
             lassign $value x0 y0 x1 y1
             if {$x0 >= $x1 || $y0 >= $y1} {
-                error "$who: $key = '$value' is empty; give {x0 y0 x1 y1} in um with x0 < x1 and y0 < y1"
+                error "$who: $key = '$value' is empty; $hint"
             }
             return $value
         }
         point {
-            if {[catch {llength $value} count] || $count != 2} {
+            if {![grid_numbers $value 2]} {
                 error "$who: $key = '$value' is not a point; give {x y} in um on the 0.005 um grid"
-            }
-            foreach number $value {
-                if {![string is double -strict $number] || ![tarsel::rules::on_grid $number]} {
-                    error "$who: $key = '$value' is not a point; give {x y} in um on the 0.005 um grid"
-                }
             }
             return $value
         }
@@ -147,4 +138,17 @@ proc tarsel::params::check {who key value kind args} {
             error "$who: parameter '$key' has an unknown kind '$kind'"
         }
     }
+}
+
+# True for a list of exactly count numbers, each on the grid
+proc tarsel::params::grid_numbers {value count} {
+    if {[catch {llength $value} length] || $length != $count} {
+        return 0
+    }
+    foreach number $value {
+        if {![string is double -strict $number] || ![tarsel::rules::on_grid $number]} {
+            return 0
+        }
+    }
+    return 1
 }

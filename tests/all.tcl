@@ -2,20 +2,29 @@
 
 set here [file dirname [file normalize [info script]]]
 set root [file dirname $here]
+
+# The test folder can be given, so that the runner can be tested on its own cases
+set folder $here
+if {[llength $argv] == 1} {
+    set folder [file normalize [lindex $argv 0]]
+}
 if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
-    set env(PDK_ROOT) /opt/pdk
+    puts "PDK_ROOT is not set; it must name the folder that holds sky130A"
+    puts "0 passed, 1 failed"
+    exit 1
 }
 set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
 
 # Known misses: a failing case stays in the suite and is listed here with its reason
 set misses {}
-set missfile [file join $here misses.txt]
+set missfile [file join $folder misses.txt]
 if {[file exists $missfile]} {
     set handle [open $missfile]
     foreach line [split [read $handle] \n] {
         if {[regexp {^\s*(#|$)} $line]} { continue }
         if {![regexp {^(\S+)\s+(\S.*)$} $line -> name reason]} {
-            puts "tests/misses.txt: unreadable line '$line'"
+            puts "$missfile: unreadable line '$line'"
+            puts "0 passed, 1 failed"
             exit 1
         }
         dict set misses $name $reason
@@ -27,14 +36,15 @@ set passed 0
 set failed 0
 set missed {}
 set failures {}
-set files [lsort [glob -nocomplain -directory $here *.test]]
+set files [lsort [glob -nocomplain -directory $folder *.test]]
 if {[llength $files] == 0} {
-    puts "no test files in $here"
+    puts "no test files in $folder"
+    puts "0 passed, 1 failed"
     exit 1
 }
 foreach file $files {
     set name [file tail $file]
-    set work [file join $root build tests [file rootname $name]]
+    set work [file join $root build tests [file tail $folder] [file rootname $name]]
     file delete -force $work
     file mkdir $work
     set env(TEST_FILE) $file

@@ -78,7 +78,7 @@ test fet-not-a-dict "a parameter list that is not a dict is refused" -body {
     refusal {tarsel::fet_array {device}}
 } -result {fet_array: parameters must be a dict of name value pairs, got 'device'}
 
-# Bounding box of the smallest arrays, by hand from the rule values. Across: the contacted
+# Bounding box of the smallest arrays, worked out from the rule values. Across: the contacted
 # gate pitch, and on each side half a contact column, its met1 enclosure, met1 spacing to the
 # gate or body pad, and that pad (li strap of one licon with met1 enclosure on both sides).
 # Up: pad of height met1.6 / pad width rounded up to 0.01 um, centred on the body tap at the
@@ -104,12 +104,12 @@ proc smallest_box {device} {
     return [list $width $height]
 }
 
-test fet-smallest-nfet-hand "nfet_01v8 smallest box: 1.40 x 1.42 um" -body {
+test fet-smallest-nfet-hand "nfet_01v8 smallest box from the rules: 1.40 x 1.42 um" -body {
     lassign [smallest_box nfet_01v8] width height
     list [format %.3f $width] [format %.3f $height]
 } -result {1.400 1.420}
 
-test fet-smallest-pfet-hand "pfet_01v8 smallest box: 1.76 x 1.825 um" -body {
+test fet-smallest-pfet-hand "pfet_01v8 smallest box from the rules: 1.76 x 1.825 um" -body {
     lassign [smallest_box pfet_01v8] width height
     list [format %.3f $width] [format %.3f $height]
 } -result {1.760 1.825}

@@ -70,6 +70,30 @@ to the `S` bus, drains run up to the `D` bus, gates join on li to the `G` pad an
 li to the `B` pad. A `guard_ring` is a contacted tap loop with li and met1 on every side. A
 side that abuts a neighbour's ring can be left out, so that the two rings share one tap strip.
 
+## Cells
+
+Every cell passes drc, lvs and pex in `signoff run signoff/primitives.toml` (run on commit
+702dde2, 2026-12-19, verdict OPEN on the four characterisation rows only). The area is
+signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes, which includes the
+implant layers. It exceeds the drawn box of an nfet array by the 0.025 um that the p-tap
+implant reaches below the body pad.
+
+| cell | contents | area (um2) |
+|---|---|---|
+| `nfet_min` | nfet_01v8, w 0.42, l 0.15, one finger | 2.023 |
+| `nfet_nf4` | nfet_01v8, w 1, l 0.5, four fingers | 8.282 |
+| `nfet_nf8_r4` | nfet_01v8, w 2, l 0.5, eight fingers in four rows | 78.877 |
+| `pfet_min` | pfet_01v8, w 0.42, l 0.15, one finger | 3.212 |
+| `pfet_nf4` | pfet_01v8, w 1, l 0.5, four fingers | 10.702 |
+| `pfet_nf8_r4` | pfet_01v8, w 2, l 0.5, eight fingers in four rows | 85.768 |
+| `ring_p_min` | smallest p ring (0.17 um wide) around `nfet_min`'s array | 6.452 |
+| `ring_n_pfet` | n ring around `pfet_nf4`'s array, in one well | 17.509 |
+| `ring_p_pair` | two `nfet_min` arrays in p rings that share one edge | 11.832 |
+
+signoff's LVS refuses a schematic without a device, so every ring cell surrounds an array.
+The bare smallest ring (inner box 0.55 um square) is drawn and DRC-checked in Magic by
+`tests/ring.test` only.
+
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
