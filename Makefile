@@ -30,6 +30,7 @@ $(BUILD)/mag/%.mag $(BUILD)/xschem/%.sch $(BUILD)/xschem/%.sym &: cells/%.tcl $(
 # xschem can exit 1 with no netlist when runs start together, so a missing netlist fails here
 $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
+	@rm -f $@
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
 	  -o $(abspath $(BUILD)/spice) $< >$(BUILD)/spice/$*.log 2>&1 || true
