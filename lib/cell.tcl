@@ -65,13 +65,11 @@ proc tarsel::cell::draw {cell} {
             if {$previous eq ""} {
                 error "[dict get $cell name]: 'around previous' on the first part"
             }
-            # A p ring keeps its clearance from the nwell of the part inside, not from its core
-            set inside core
+            dict set params around [dict get $previous core]
             if {[dict exists $previous well] && [dict get $previous well] eq "n"
-                    && (![dict exists $params type] || [dict get $params type] eq "p")} {
-                set inside bbox
+                    && ![dict exists $params inside_well]} {
+                dict set params inside_well n
             }
-            dict set params around [dict get $previous $inside]
         }
         set part [tarsel::$primitive $params]
         foreach port [dict get $part ports] {

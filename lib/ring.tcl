@@ -20,6 +20,7 @@ proc tarsel::ring::spec {} {
         [list omit      {}           sides] \
         [list net       B            word] \
         [list fill_well 1            int 0 1] \
+        [list inside_well none       enum {none n}] \
         [list origin    {0 0}        point]]
 }
 
@@ -37,9 +38,13 @@ proc tarsel::ring::well_margin {width} {
     return [tarsel::rules::snap [expr {max($enclosure, $half)}]]
 }
 
-# Clearance from drawn core geometry to the inner edge of the tap
-proc tarsel::ring::clearance {type fill_well width} {
+# Clearance from drawn core geometry to the inner edge of the tap. A p ring around parts in an
+# nwell keeps its tap clear of that well, which reaches past their diffusion.
+proc tarsel::ring::clearance {type fill_well width inside_well} {
     set clear [tarsel::rules::get diff_space]
+    if {$type eq "p" && $inside_well eq "n"} {
+        set clear [expr {max($clear, [tarsel::rules::get nwell_pdiff_enclosure] + [tarsel::rules::get ptap_nwell_space])}]
+    }
     if {$type eq "n" && !$fill_well} {
         set inside [expr {[well_margin $width] + [tarsel::rules::get ndiff_nwell_space]}]
         set clear [expr {max($clear, $inside)}]
@@ -86,7 +91,7 @@ proc tarsel::ring::resolve {{given {}}} {
     set p [tarsel::params::resolve guard_ring [spec] $given]
     dict set p around $around
     if {$around ne ""} {
-        set clear [clearance [dict get $p type] [dict get $p fill_well] [dict get $p width]]
+        set clear [clearance [dict get $p type] [dict get $p fill_well] [dict get $p width] [dict get $p inside_well]]
         lassign $around x0 y0 x1 y1
         dict set p inner [lmap value [list [expr {$x0 - $clear}] [expr {$y0 - $clear}] \
             [expr {$x1 + $clear}] [expr {$y1 + $clear}]] {format %.3f $value}]

@@ -153,6 +153,15 @@ test ring-around-6 {an unfilled n ring keeps diffusion clear of its well} -body 
     dict get [tarsel::ring::resolve {type n fill_well 0 around {0 0 1 1}}] inner
 } -result {-0.675 -0.675 1.675 1.675}
 
+test ring-around-7 {a p ring around parts in an nwell keeps clear of the well} -body {
+    list [dict get [tarsel::ring::resolve {type p inside_well n around {1 2 3 4}}] inner] \
+        [dict get [tarsel::ring::resolve {type n inside_well n around {1 2 3 4}}] inner]
+} -result {{0.690 1.690 3.310 4.310} {0.730 1.730 3.270 4.270}}
+
+test ring-around-8 {an unknown inside_well is refused} -body {
+    ring_test::resolve {inside_well p}
+} -returnCodes error -result {guard_ring: inside_well = 'p' is not legal; legal values are none, n}
+
 test ring-refuse-1 {a bad value is refused before anything is painted} -body {
     tarsel::guard_ring {width 0.1}
 } -returnCodes error -match glob -result {guard_ring: width = 0.1 is out of range*}
@@ -195,6 +204,10 @@ namespace eval ring_test {
         around_pfet {
             set fet [tarsel::fet_array {device pfet_01v8 w 1 l 0.5 nf 4}]
             list $fet [tarsel::guard_ring [list type n around [dict get $fet core]]]
+        }
+        p_around_pfet {
+            set fet [tarsel::fet_array {device pfet_01v8_lvt w 1 l 0.35 nf 2 rows 2}]
+            list $fet [tarsel::guard_ring [list type p inside_well n around [dict get $fet core]]]
         }
         placed {
             list [tarsel::guard_ring {type p net VSUB inner {0 0 1 1} origin {10 5}}]
@@ -286,6 +299,10 @@ test ring-draw-10 {two p rings sharing one side are clean as one cell} -body {
 test ring-draw-11 {an n ring around a pfet array is clean} -body {
     ring_test::check around_pfet
 } -result {0 {} {-0.440 -0.440 4.890 2.845}}
+
+test ring-draw-16 {a p ring around a pfet array keeps clear of its well and is clean} -body {
+    lindex [ring_test::check p_around_pfet] 0
+} -result 0
 
 test ring-draw-12 {the description of the smallest ring} -body {
     set last [dict get [ring_test::drawn p_min] last]

@@ -57,7 +57,7 @@ every cell for drc, lvs and pex.
 | primitive | file | parameters |
 |---|---|---|
 | `fet_array` | `lib/fet.tcl` | `device` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt), `w` per finger (0.42 um to 10 um), `l` (0.15 um, or 0.35 um for pfet_01v8_lvt, to 20 um), `nf` (1 to 64), `rows` (1 to 16), `nets`, `origin` |
-| `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `origin` |
+| `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `inside_well`, `origin` |
 
 Every value is checked before anything is drawn. A value outside its range, an unknown
 device or parameter, and any kit other than sky130A (the test uses the made-up `nokit`) stop
@@ -69,6 +69,10 @@ so that two rows share one gate bar and two rows share one body tap. Sources run
 to the `S` bus, drains run up to the `D` bus, gates join on li to the `G` pad and taps join on
 li to the `B` pad. A `guard_ring` is a contacted tap loop with li and met1 on every side. A
 side that abuts a neighbour's ring can be left out, so that the two rings share one tap strip.
+Given `around`, a ring keeps 0.27 um (difftap.3) from the drawn geometry inside, and a p ring
+around parts in an nwell (`inside_well n`) keeps 0.31 um, so that its tap stays 0.13 um
+(difftap.11) from their well. In a cell file, `around previous` sets both from the part
+drawn just before.
 
 ## Cells
 
