@@ -108,8 +108,9 @@ First review
 Second review
 -------------
 
-These cases were found by reading the plan and the specification. Each held for the plan as
-written, and none could be simulated yet because the amplifier and its benches are not built.
+These cases were found by reading the plan and the specification. Read against the plan's
+budgets and bench definitions, each holds for the plan as written. None was simulated,
+because the amplifier and its benches are not built yet.
 
 .. list-table::
    :header-rows: 1
