@@ -45,6 +45,9 @@ proc tarsel::cell::read {path} {
         if {[catch {dict size $params}]} {
             error "cell file $path is garbled: the parameters of $primitive are not a dict"
         }
+        if {[dict exists $params views]} {
+            error "cell file $path: $primitive gives views; the build writes one symbol and schematic for the whole cell"
+        }
     }
     return [dict create name $name parts $parts]
 }
@@ -91,8 +94,53 @@ proc tarsel::cell::draw {cell} {
         set previous $part
         lappend drawn $part
     }
+    shared_edges [dict get $cell name] $drawn
     return [dict create name [dict get $cell name] ports $ports devices $devices pins $pins \
         bbox $bbox core $core parts $drawn]
+}
+
+# A ring may leave out a side only where it lies on the tap of a ring of its own type,
+# because a shared edge is one tap strip.
+proc tarsel::cell::shared_edges {name parts} {
+    set index 0
+    foreach part $parts {
+        incr index
+        if {[dict get $part kind] ne "guard_ring"} {
+            continue
+        }
+        dict for {side band} [dict get $part open] {
+            set beside {}
+            set other 0
+            foreach neighbour $parts {
+                incr other
+                if {$other == $index || [dict get $neighbour kind] ne "guard_ring"} {
+                    continue
+                }
+                dict for {neighbour_side strip} [dict get $neighbour bands] {
+                    if {[overlap $band $strip]} {
+                        lappend beside $other [dict get $neighbour type]
+                        break
+                    }
+                }
+            }
+            set what "part $index (guard_ring [dict get $part type])"
+            if {$beside eq ""} {
+                error "$name: $what leaves out its $side side, but no ring lies there to share it"
+            }
+            foreach {other type} $beside {
+                if {$type ne [dict get $part type]} {
+                    error "$name: $what leaves out its $side side beside part $other (guard_ring $type); only rings of one type can share an edge"
+                }
+            }
+        }
+    }
+}
+
+# True when two boxes share some area, not just an edge
+proc tarsel::cell::overlap {box other} {
+    lassign $box a0 b0 a1 b1
+    lassign $other c0 d0 c1 d1
+    return [expr {min($a1, $c1) - max($a0, $c0) > 1e-6 && min($b1, $d1) - max($b0, $d0) > 1e-6}]
 }
 
 # Build one cell in Magic: layout, symbol and schematic, and the description for tests

@@ -36,43 +36,84 @@ proc tarsel::fet::spec {} {
         [list nf     1            int 1 64] \
         [list rows   1            int 1 16] \
         [list nets   {}           nets {S D G B}] \
-        [list origin {0 0}        point]]
+        [list origin {0 0}        point] \
+        [list views  {}           folder]]
 }
 
 proc tarsel::fet_array {{given {}}} {
-    set p [tarsel::params::resolve fet_array [tarsel::fet::spec] $given]
-    dict with p {}
-    set low [tarsel::fet::min_l $device]
-    if {$l < $low - 1e-9} {
-        error "fet_array: l = $l is out of range; legal range for $device is $low to $tarsel::fet::max_l um"
+    set plan [tarsel::params::resolve fet_array [tarsel::fet::spec] $given]
+    tarsel::fet::check_length [dict get $plan device] [dict get $plan l]
+    set views [dict get $plan views]
+    if {$views ne ""} {
+        tarsel::views::ready fet_array $views
     }
-    lassign [dict get $tarsel::fet::layers $device] channel diff diffcont tap tapcont
+    set plan [tarsel::fet::layers_and_rules $plan]
+    set plan [tarsel::fet::contact_columns $plan]
+    set plan [tarsel::fet::rows_bars_taps $plan]
+    set plan [tarsel::fet::buses $plan]
+    set plan [tarsel::fet::pads $plan]
+    tarsel::fet::place $plan
+
+    tarsel::fet::paint_rows $plan
+    tarsel::fet::paint_gate_bars $plan
+    tarsel::fet::paint_taps $plan
+    tarsel::fet::paint_metal $plan
+    tarsel::fet::paint_pads $plan
+    set plan [tarsel::fet::paint_well $plan]
+    tarsel::fet::label_pins $plan
+    set description [tarsel::fet::describe $plan]
+    if {$views ne ""} {
+        tarsel::views::write_current $views $description
+    }
+    return $description
+}
+
+# Copy the caller's variables of these names into a plan
+proc tarsel::fet::keep {plan args} {
+    foreach name $args {
+        dict set plan $name [uplevel 1 [list set $name]]
+    }
+    return $plan
+}
+
+# The spec checks l against the shortest nfet gate; the lvt pfet needs a longer one
+proc tarsel::fet::check_length {device l} {
+    variable max_l
+    set low [min_l $device]
+    if {$l < $low - 1e-9} {
+        error "fet_array: l = $l is out of range; legal range for $device is $low to $max_l um"
+    }
+}
+
+# Layers of the flavour and the rule values used by several steps
+proc tarsel::fet::layers_and_rules {plan} {
+    variable layers
+    set device [dict get $plan device]
+    lassign [dict get $layers $device] channel diff diffcont tap tapcont
     set pmos [string match pfet* $device]
-    set pcd [tarsel::rules::get [expr {$pmos ? "polycont_pdiff_space" : "polycont_diff_space"}]]
-
-    set c   [tarsel::rules::get licon_size]
-    set cg  [tarsel::rules::get licon_gate_space]
-    set de  [tarsel::rules::get diff_licon_enclosure]
-    set dend [tarsel::rules::get diff_licon_end]
-    set lie [tarsel::rules::get li_licon_end]
-    set lis [tarsel::rules::get li_space]
-    set m1e [tarsel::rules::get met1_mcon_enclosure]
-    set m1end [tarsel::rules::get met1_mcon_end]
-    set m1s [tarsel::rules::get met1_space]
-    set pce [tarsel::rules::get poly_licon_enclosure]
-    set pcend [tarsel::rules::get poly_licon_end]
-    set ds  [tarsel::rules::get diff_space]
-    set tend [tarsel::rules::get tap_licon_end]
-    set endcap [tarsel::rules::get poly_endcap]
-    set wellenc [tarsel::rules::get nwell_pdiff_enclosure]
+    set c [tarsel::rules::get licon_size]
     set half [expr {$c / 2.0}]
+    set lie [tarsel::rules::get li_licon_end]
+    set m1e [tarsel::rules::get met1_mcon_enclosure]
+    set m1s [tarsel::rules::get met1_space]
     set m1half [expr {$half + $m1e}]
+    return [keep $plan channel diff diffcont tap tapcont pmos c half lie m1e m1s m1half]
+}
 
-    # columns of source and drain contacts, at contacted gate pitch
+# Source and drain contact columns at contacted gate pitch, with the gates between them
+proc tarsel::fet::contact_columns {plan} {
+    dict with plan {}
+    set cg [tarsel::rules::get licon_gate_space]
+    set de [tarsel::rules::get diff_licon_enclosure]
     set pitch [expr {$l + $c + 2 * $cg}]
     set columns {}
     for {set k 0} {$k <= $nf} {incr k} {
         lappend columns [expr {$k * $pitch}]
+    }
+    set gates {}
+    for {set k 0} {$k < $nf} {incr k} {
+        set gx0 [expr {[lindex $columns $k] + $half + $cg}]
+        lappend gates [list $gx0 [expr {$gx0 + $l}]]
     }
     set xfirst [lindex $columns 0]
     set xlast [lindex $columns end]
@@ -85,15 +126,23 @@ proc tarsel::fet_array {{given {}}} {
     set gstrap_x0 [expr {$gstrap_x1 - $c}]
     set bstrap_x0 [expr {$xlast + $strap_gap}]
     set bstrap_x1 [expr {$bstrap_x0 + $c}]
+    return [keep $plan pitch columns gates xfirst xlast diff_x0 diff_x1 \
+        gstrap_x0 gstrap_x1 bstrap_x0 bstrap_x1]
+}
 
-    # Rows alternate so that two rows share one gate bar and two rows share one tap:
-    # tap, row 0, gate bar, row 1, tap, row 2, gate bar, ...
+# Rows alternate so that two rows share one gate bar and two rows share one tap:
+# tap, row 0, gate bar, row 1, tap, row 2, gate bar, ...
+proc tarsel::fet::rows_bars_taps {plan} {
+    dict with plan {}
+    set pcd [tarsel::rules::get [expr {$pmos ? "polycont_pdiff_space" : "polycont_diff_space"}]]
+    set pce [tarsel::rules::get poly_licon_enclosure]
     set bar_low [expr {$pcd - $pce}]
     set pc_low $pcd
     set pc_high [expr {$pcd + $c}]
     set bar_high [expr {$pc_high + $pce}]
-    set tap_gap $ds
+    set tap_gap [tarsel::rules::get diff_space]
     set tap_h $c
+
     set y [expr {$tap_h + $tap_gap}]
     set rowy {}
     set taps [list [list 0 $tap_h]]
@@ -112,42 +161,61 @@ proc tarsel::fet_array {{given {}}} {
     }
     set ybottom [lindex $rowy 0]
     set ytop [expr {[lindex $rowy end] + $w}]
+    return [keep $plan rowy bars taps ybottom ytop]
+}
 
-    # buses: source below the rows over the first tap, drain above the rows
+# Buses: source below the rows over the first tap, drain above the rows. Each joins every
+# other column, so which column ends a bus depends on whether nf is odd.
+proc tarsel::fet::buses {plan} {
+    dict with plan {}
     set sbus_y1 [expr {$ybottom - $m1s}]
     set sbus_y0 [expr {$sbus_y1 - 2 * $m1half}]
     set dbus_y0 [expr {$ytop + $m1s}]
     set dbus_y1 [expr {$dbus_y0 + 2 * $m1half}]
+    set last_s [expr {$nf % 2 == 0 ? $xlast : $xlast - $pitch}]
+    set first_d [lindex $columns 1]
+    set last_d [expr {$nf % 2 == 1 ? $xlast : $xlast - $pitch}]
+    set sbus [list [expr {$xfirst - $m1half}] $sbus_y0 [expr {$last_s + $m1half}] $sbus_y1]
+    set dbus [list [expr {$first_d - $m1half}] $dbus_y0 [expr {$last_d + $m1half}] $dbus_y1]
+    return [keep $plan sbus_y0 dbus_y1 sbus dbus]
+}
 
-    # gate and body pads on their straps, taller than their contact to meet met1.6
+# Gate and body pads on their straps, taller than their contact to meet met1.6
+proc tarsel::fet::pads {plan} {
+    dict with plan {}
+    set m1end [tarsel::rules::get met1_mcon_end]
     set pad_h [expr {ceil(max($c + 2 * $m1end, [tarsel::rules::get met1_area] / ($c + 2 * $m1e)) * 100 - 1e-6) / 100.0}]
     set gmid [expr {([lindex $bars 0 1] + [lindex $bars 0 2]) / 2.0}]
     set bmid [expr {([lindex $taps 0 0] + [lindex $taps 0 1]) / 2.0}]
     set gpad [list [expr {$gstrap_x0 - $m1e}] [expr {$gmid - $pad_h / 2.0}] [expr {$gstrap_x1 + $m1e}] [expr {$gmid + $pad_h / 2.0}]]
     set bpad [list [expr {$bstrap_x0 - $m1e}] [expr {$bmid - $pad_h / 2.0}] [expr {$bstrap_x1 + $m1e}] [expr {$bmid + $pad_h / 2.0}]]
+    return [keep $plan gmid bmid gpad bpad]
+}
 
-    set wellmargin [expr {$pmos ? $wellenc : 0.0}]
+# Start drawing with the lower left corner, nwell included, on the origin
+proc tarsel::fet::place {plan} {
+    dict with plan {}
+    set wellmargin [expr {$pmos ? [tarsel::rules::get nwell_pdiff_enclosure] : 0.0}]
     set shift_x [expr {$wellmargin - [lindex $gpad 0]}]
     set shift_y [expr {$wellmargin - min(0.0, $sbus_y0, [lindex $bpad 1], [lindex $gpad 1])}]
     lassign $origin ox oy
     tarsel::draw::begin [list [expr {$ox + $shift_x}] [expr {$oy + $shift_y}]]
+}
 
-    # diffusion rows with their gates and contacts
-    set gates {}
-    for {set k 0} {$k < $nf} {incr k} {
-        set gx0 [expr {[lindex $columns $k] + $half + $cg}]
-        lappend gates [list $gx0 [expr {$gx0 + $l}]]
-    }
+# Diffusion rows with their gates and contacts
+proc tarsel::fet::paint_rows {plan} {
+    dict with plan {}
+    set dend [tarsel::rules::get diff_licon_end]
+    set endcap [tarsel::rules::get poly_endcap]
     for {set r 0} {$r < $rows} {incr r} {
         set y0 [lindex $rowy $r]
         set y1 [expr {$y0 + $w}]
         tarsel::draw::rect $diff $diff_x0 $y0 $diff_x1 $y1
+        set bar [lindex $bars [expr {$r / 2}]]
         if {$r % 2 == 0} {
-            set bar [lindex $bars [expr {$r / 2}]]
             set poly_y0 [expr {$y0 - $endcap}]
             set poly_y1 [lindex $bar 0]
         } else {
-            set bar [lindex $bars [expr {$r / 2}]]
             set poly_y0 [lindex $bar 3]
             set poly_y1 [expr {$y1 + $endcap}]
         }
@@ -162,12 +230,15 @@ proc tarsel::fet_array {{given {}}} {
             tarsel::draw::rect mcon [expr {$x - $half}] [expr {$y0 + $dend}] [expr {$x + $half}] [expr {$y1 - $dend}]
         }
     }
+}
 
-    # gate bars: poly with a contact strip, li out to the gate strap
-    set gx_first [lindex $gates 0 0]
-    set gx_last [lindex $gates end 1]
-    set pc_x0 $gx_first
-    set pc_x1 $gx_last
+# Gate bars: poly with a contact strip, li out to the gate strap
+proc tarsel::fet::paint_gate_bars {plan} {
+    dict with plan {}
+    set pcend [tarsel::rules::get poly_licon_end]
+    set pc_x0 [lindex $gates 0 0]
+    set pc_x1 [lindex $gates end 1]
+    # A single gate shorter than a contact still gets a whole contact, centred on it
     if {$pc_x1 - $pc_x0 < $c} {
         set middle [expr {($pc_x0 + $pc_x1) / 2.0}]
         set pc_x0 [expr {$middle - $half}]
@@ -182,9 +253,13 @@ proc tarsel::fet_array {{given {}}} {
     set g_y0 [lindex $bars 0 1]
     set g_y1 [lindex $bars end 2]
     tarsel::draw::rect li $gstrap_x0 $g_y0 $gstrap_x1 $g_y1
+}
 
-    # taps: contacted strips, joined on li by the body strap and stopping short of it to keep
-    # their implant inside the pad
+# Taps: contacted strips, joined on li by the body strap and stopping short of it to keep
+# their implant inside the pad
+proc tarsel::fet::paint_taps {plan} {
+    dict with plan {}
+    set tend [tarsel::rules::get tap_licon_end]
     set tap_x0 $diff_x0
     set tap_x1 $bstrap_x0
     foreach span $taps {
@@ -196,8 +271,11 @@ proc tarsel::fet_array {{given {}}} {
     set b_y0 [lindex $taps 0 0]
     set b_y1 [lindex $taps end 1]
     tarsel::draw::rect li $bstrap_x0 $b_y0 $bstrap_x1 $b_y1
+}
 
-    # met1 columns: sources run down to the source bus, drains up to the drain bus
+# met1 columns: sources run down to the source bus, drains up to the drain bus
+proc tarsel::fet::paint_metal {plan} {
+    dict with plan {}
     for {set k 0} {$k <= $nf} {incr k} {
         set x [lindex $columns $k]
         if {$k % 2 == 0} {
@@ -206,35 +284,47 @@ proc tarsel::fet_array {{given {}}} {
             tarsel::draw::rect metal1 [expr {$x - $m1half}] $ybottom [expr {$x + $m1half}] $dbus_y1
         }
     }
-    set last_s [expr {$nf % 2 == 0 ? $xlast : $xlast - $pitch}]
-    set first_d [lindex $columns 1]
-    set last_d [expr {$nf % 2 == 1 ? $xlast : $xlast - $pitch}]
-    set sbus [list [expr {$xfirst - $m1half}] $sbus_y0 [expr {$last_s + $m1half}] $sbus_y1]
-    set dbus [list [expr {$first_d - $m1half}] $dbus_y0 [expr {$last_d + $m1half}] $dbus_y1]
     tarsel::draw::rect metal1 {*}$sbus
     tarsel::draw::rect metal1 {*}$dbus
+}
 
-    # gate and body pads
+# Gate and body pads
+proc tarsel::fet::paint_pads {plan} {
+    dict with plan {}
     tarsel::draw::rect mcon $gstrap_x0 [expr {$gmid - $half}] $gstrap_x1 [expr {$gmid + $half}]
     tarsel::draw::rect mcon $bstrap_x0 [expr {$bmid - $half}] $bstrap_x1 [expr {$bmid + $half}]
     tarsel::draw::rect metal1 {*}$gpad
     tarsel::draw::rect metal1 {*}$bpad
+}
 
+# Nwell around a pfet array, and the core and bounding boxes
+proc tarsel::fet::paint_well {plan} {
+    dict with plan {}
     set core $tarsel::draw::extent
     if {$pmos} {
+        set wellenc [tarsel::rules::get nwell_pdiff_enclosure]
         lassign $core x0 y0 x1 y1
-        tarsel::draw::rect nwell [expr {$x0 - $wellenc}] [expr {$y0 - $wellenc}] [expr {$x1 + $wellenc}] [expr {$y1 + $wellenc}]
         set bbox [list [expr {$x0 - $wellenc}] [expr {$y0 - $wellenc}] [expr {$x1 + $wellenc}] [expr {$y1 + $wellenc}]]
+        tarsel::draw::rect nwell {*}$bbox
     } else {
         set bbox $core
     }
+    return [keep $plan core bbox]
+}
 
+proc tarsel::fet::label_pins {plan} {
+    dict with plan {}
     dict with nets {}
     tarsel::draw::pin $S metal1 {*}$sbus
     tarsel::draw::pin $D metal1 {*}$dbus
     tarsel::draw::pin $G metal1 {*}$gpad
     tarsel::draw::pin $B metal1 {*}$bpad
+}
 
+# Description of the array for the cell: boxes and pins where they were placed, and the device
+proc tarsel::fet::describe {plan} {
+    dict with plan {}
+    dict with nets {}
     set total_w [format %.3f [expr {$w * $nf * $rows}]]
     set ports {}
     set pins {}

@@ -14,6 +14,7 @@ namespace eval tarsel::params {
 #   sides            a subset of {left right bottom top}
 #   point            {x y} in um
 #   word             any single word
+#   folder           a path, or empty for none
 #   nets TERMINALS   a dict renaming some of the terminals to net names; the rest keep their own
 # Nothing is drawn by the caller until this returns, so a bad value draws nothing.
 proc tarsel::params::resolve {who spec given} {
@@ -111,6 +112,12 @@ proc tarsel::params::check {who key value kind args} {
         word {
             if {[catch {llength $value} count] || $count != 1 || ![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $value]} {
                 error "$who: $key = '$value' is not a name; use letters, digits and underscores"
+            }
+            return $value
+        }
+        folder {
+            if {[regexp {[[:cntrl:]]} $value]} {
+                error "$who: $key = '$value' is not a folder name"
             }
             return $value
         }

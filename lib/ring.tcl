@@ -21,7 +21,8 @@ proc tarsel::ring::spec {} {
         [list net       B            word] \
         [list fill_well 1            int 0 1] \
         [list inside_well none       enum {none n}] \
-        [list origin    {0 0}        point]]
+        [list origin    {0 0}        point] \
+        [list views     {}           folder]]
 }
 
 # Offset of the contact strip from the inner edge of the tap, rounded down to the grid
@@ -126,6 +127,9 @@ proc tarsel::ring::band {side inner lo hi inset} {
 proc tarsel::guard_ring {{given {}}} {
     set p [tarsel::ring::resolve $given]
     dict with p {}
+    if {$views ne ""} {
+        tarsel::views::ready guard_ring $views
+    }
     lassign [dict get $tarsel::ring::layers $type] tap tapcont
 
     set c    [tarsel::rules::get licon_size]
@@ -167,11 +171,17 @@ proc tarsel::guard_ring {{given {}}} {
 
     # tap and li, running through the corners
     set outer {}
+    set bands {}
     foreach side $sides {
         set box [tarsel::ring::band $side $inner 0 $width -$width]
         tarsel::draw::rect $tap {*}$box
         tarsel::draw::rect li {*}$box
         set outer [tarsel::draw::grow $outer $box]
+        dict set bands $side [tarsel::draw::placed $box]
+    }
+    set open {}
+    foreach side $omit {
+        dict set open $side [tarsel::draw::placed [tarsel::ring::band $side $inner 0 $width 0]]
     }
 
     # Contact strips stop short of the inner corner lines, so that the strips of two
@@ -205,8 +215,9 @@ proc tarsel::guard_ring {{given {}}} {
 
     tarsel::draw::pin $net metal1 {*}$pin
 
-    return [dict create \
+    set description [dict create \
         kind guard_ring \
+        type $type \
         bbox [tarsel::draw::placed $bbox] \
         core [tarsel::draw::placed $core] \
         ports [list $net] \
@@ -214,5 +225,11 @@ proc tarsel::guard_ring {{given {}}} {
         devices {} \
         inner [tarsel::draw::placed $inner] \
         outer [tarsel::draw::placed $outer] \
-        sides $sides]
+        sides $sides \
+        bands $bands \
+        open $open]
+    if {$views ne ""} {
+        tarsel::views::write_current $views $description
+    }
+    return $description
 }

@@ -61,19 +61,58 @@ proc tarsel::views::write {cell desc dir} {
         }
     }
 
-    file mkdir $dir
+    ready $who $dir
     set sym [file join $dir $cell.sym]
     set sch [file join $dir $cell.sch]
-    write_file $sym [symbol $ports]
-    write_file $sch [schematic $ports $devices]
+    write_files $who [list $sym [symbol $ports] $sch [schematic $ports $devices]]
     return [list $sym $sch]
 }
 
-proc tarsel::views::write_file {path text} {
-    set channel [open $path w]
-    fconfigure $channel -translation lf
-    puts -nonewline $channel $text
-    close $channel
+# Make the views folder, or say why it can't hold the views
+proc tarsel::views::ready {who dir} {
+    if {[file exists $dir] && ![file isdirectory $dir]} {
+        error "$who: views folder '$dir' is a file, not a folder"
+    }
+    if {[catch {file mkdir $dir} message]} {
+        error "$who: views folder '$dir' cannot be made: $message"
+    }
+    if {![file writable $dir]} {
+        error "$who: views folder '$dir' is not writable"
+    }
+}
+
+# Both files go to temporary names first and are renamed only when both are complete,
+# so a failed write never leaves a symbol without its schematic or a truncated file.
+proc tarsel::views::write_files {who files} {
+    set temporary {}
+    set renamed {}
+    set failure [catch {
+        foreach {path text} $files {
+            set scratch $path.part[pid]
+            set channel [open $scratch w]
+            lappend temporary $scratch
+            fconfigure $channel -translation lf
+            if {[catch {puts -nonewline $channel $text; close $channel} message]} {
+                catch {close $channel}
+                error $message
+            }
+        }
+        foreach {path text} $files scratch $temporary {
+            file rename -force $scratch $path
+            lappend renamed $path
+        }
+    } message]
+    if {$failure} {
+        foreach path [concat $temporary $renamed] {
+            file delete -force $path
+        }
+        error "$who: views could not be written: $message"
+    }
+}
+
+# Views of the Magic cell being edited, from the description a primitive has just returned
+proc tarsel::views::write_current {dir desc} {
+    return [write [cellname list self] $desc $dir]
 }
 
 # Checks

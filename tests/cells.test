@@ -13,6 +13,7 @@ foreach {file expected} {
     params_not_dict.tcl     {cell file */params_not_dict.tcl is garbled: the parameters of fet_array are not a dict}
     empty.tcl               {cell file */empty.tcl has no parts}
     Upper_Case.tcl          {cell file */Upper_Case.tcl: the cell name 'Upper_Case' must be lower case letters, digits and underscores}
+    views_given.tcl         {cell file */views_given.tcl: fet_array gives views; the build writes one symbol and schematic for the whole cell}
 } {
     test cells-read-[file rootname $file] "$file is refused with a clear message" -body {
         refusal {tarsel::cell::read [file join $cases $file]}
@@ -62,5 +63,22 @@ test cells-ring-pair-shared "ring_p_pair: the right ring's open side lies on the
         [lmap index {1 3} {lindex [dict get $left inner] $index}] \
         [lmap index {1 3} {lindex [dict get $right inner] $index}]
 } -result {{right bottom top} 1 1 {-0.270 1.690} {-0.270 1.690}}
+
+# Shared ring edges
+foreach {case expected} {
+    ring_n_beside_p {ring_n_beside_p: part 4 (guard_ring n) leaves out its left side beside part 2 (guard_ring p); only rings of one type can share an edge}
+    ring_open_alone {ring_open_alone: part 2 (guard_ring p) leaves out its top side, but no ring lies there to share it}
+} {
+    test cells-$case "$case is refused and no layout is saved" -body {
+        set out [file join [tcltest::temporaryDirectory] $case]
+        list [refusal {tarsel::cell::build [file join $cases $case.tcl] $out}] \
+            [file exists [file join $out mag $case.mag]] [file exists [file join $out xschem $case.sym]]
+    } -result [list $expected 0 0]
+}
+
+test cells-overlap-edge "boxes that only touch do not overlap, in either order" -body {
+    list [tarsel::cell::overlap {0 0 1 1} {1 0 2 1}] [tarsel::cell::overlap {1 0 2 1} {0 0 1 1}] \
+        [tarsel::cell::overlap {0 0 1 1} {0.995 0 2 1}] [tarsel::cell::overlap {0.995 0 2 1} {0 0 1 1}]
+} -result {0 0 1 1}
 
 cleanupTests

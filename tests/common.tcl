@@ -41,3 +41,68 @@ proc refusal {script} {
     }
     return "NO ERROR"
 }
+
+# Port labels of a saved .mag, in port order, with the layer each is on
+proc mag_ports {path} {
+    set handle [open $path]
+    set lines [split [read $handle] \n]
+    close $handle
+    set ports {}
+    set label {}
+    foreach line $lines {
+        if {[regexp {^flabel (\S+) .* (\S+)$} $line -> layer text]} {
+            set label [list $layer $text]
+        } elseif {[regexp {^port (\d+) } $line -> index] && $label ne ""} {
+            lassign $label layer text
+            dict lappend ports $index [list $text $layer]
+            set label {}
+        }
+    }
+    set names {}
+    foreach index [lsort -integer [dict keys $ports]] {
+        set texts [lsort -unique [lmap entry [dict get $ports $index] {lindex $entry 0}]]
+        if {[llength $texts] != 1} {
+            error "$path: port $index carries labels [join $texts {, }]"
+        }
+        foreach entry [dict get $ports $index] {
+            if {![string match metal* [lindex $entry 1]]} {
+                error "$path: port [lindex $entry 0] is labelled on [lindex $entry 1], not on metal"
+            }
+        }
+        lappend names [lindex $texts 0]
+    }
+    return $names
+}
+
+proc sym_pins {path} {
+    set handle [open $path]
+    set names {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^B 5 .*\{name=(\S+) } $line -> name]} {
+            lappend names $name
+        }
+    }
+    close $handle
+    return $names
+}
+
+# Netlist as the Makefile does, keeping only the non-comment lines
+proc netlist {sch outdir} {
+    global env
+    file mkdir [file join $env(HOME) .xschem]
+    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
+    set spice [file join $outdir [file rootname [file tail $sch]].spice]
+    file delete $spice
+    exec xschem -n -s -q -x --rcfile $rcfile \
+        --tcl {set undo_type memory; set top_is_subckt 1; set lvs_netlist 1} \
+        -o $outdir $sch 2>@1
+    set channel [open $spice]
+    set lines {}
+    foreach line [split [read $channel] \n] {
+        if {$line ne "" && ![string match {\**} $line]} {
+            lappend lines $line
+        }
+    }
+    close $channel
+    return [join $lines \n]
+}

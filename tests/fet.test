@@ -48,7 +48,7 @@ test fet-every-flavour "each flavour is drawn at its smallest size" -body {
 foreach {label params expected} {
     unknown-device {device nfet_03v3}   {fet_array: device = 'nfet_03v3' is not legal; legal values are nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt}
     nokit          {kit nokit}          {fet_array: kit = 'nokit' is not legal; legal values are sky130A}
-    unknown-key    {fingers 2}          {fet_array: unknown parameter 'fingers'; known parameters are kit, device, w, l, nf, rows, nets, origin}
+    unknown-key    {fingers 2}          {fet_array: unknown parameter 'fingers'; known parameters are kit, device, w, l, nf, rows, nets, origin, views}
     off-grid       {w 0.4225}           {fet_array: w = 0.4225 is off the 0.005 um grid; legal range is 0.42 to 10.0 um on that grid}
     not-a-number   {l short}            {fet_array: l = 'short' is not a number; legal range is 0.15 to 20.0 um}
     fraction-nf    {nf 2.5}             {fet_array: nf = '2.5' is not a whole number; legal range is 1 to 64}

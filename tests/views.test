@@ -1,10 +1,6 @@
 # Symbol, schematic and xschem netlist of a cell description
 
-package require tcltest
-namespace import ::tcltest::*
-
-set here [file dirname [file normalize [info script]]]
-source [file join $here .. lib views.tcl]
+source [file join $env(TARSEL_ROOT) tests common.tcl]
 
 set scratch [file join /tmp tarsel_views_[pid]]
 file delete -force $scratch
@@ -18,40 +14,6 @@ set fet {
     ports {S D G B}
     pins {S {metal1 0 0 1 1}}
     devices {{name M1 device nfet_01v8 W 0.840 L 0.150 nf 2 pins {D D G G S S B B}}}
-}
-
-# Helpers
-proc sym_pins {path} {
-    set channel [open $path]
-    set names {}
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^B 5 .*\{name=(\S+) } $line -> name]} {
-            lappend names $name
-        }
-    }
-    close $channel
-    return $names
-}
-
-# Netlist as the Makefile does, keeping only the non-comment lines
-proc netlist {sch outdir} {
-    global env
-    file mkdir [file join $env(HOME) .xschem]
-    set rcfile [file join $env(PDK_ROOT) sky130A libs.tech xschem xschemrc]
-    set spice [file join $outdir [file rootname [file tail $sch]].spice]
-    file delete $spice
-    exec xschem -n -s -q -x --rcfile $rcfile \
-        --tcl {set undo_type memory; set top_is_subckt 1; set lvs_netlist 1} \
-        -o $outdir $sch 2>@1
-    set channel [open $spice]
-    set lines {}
-    foreach line [split [read $channel] \n] {
-        if {$line ne "" && ![string match {\**} $line]} {
-            lappend lines $line
-        }
-    }
-    close $channel
-    return [join $lines \n]
 }
 
 proc kit_ends {device} {

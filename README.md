@@ -1,8 +1,9 @@
 # Tarsel
 
 Tarsel is a library of Magic Tcl procs that draw parameterised analog primitives for the
-SKY130 1.8 V devices. One call of a primitive paints the layout, writes the cell's xschem
-symbol and schematic, and returns the pin positions that the next level routes to. The
+SKY130 1.8 V devices. One call of a primitive paints the layout into the Magic cell being
+edited and returns a description of it, with the pin positions that the next level routes to.
+Given a `views` folder, the same call also writes that cell's xschem symbol and schematic. The
 library is being proved on `linamp`, the class-AB linear stage of an envelope-tracking supply
 modulator on a 1.8 V supply. The amplifier is not built yet.
 
@@ -48,7 +49,9 @@ parts {
 ```
 
 `make cells` runs Magic in batch on each file (`lib/build.tcl`), which saves
-`build/mag/CELL.mag` and writes `build/xschem/CELL.sym` and `CELL.sch`. xschem netlists the
+`build/mag/CELL.mag` and writes `build/xschem/CELL.sym` and `CELL.sch`. The build calls the
+primitives without `views` and writes one symbol and schematic for the whole cell, through
+the same writer, so a cell file may not name a `views` folder. xschem netlists the
 schematic into `build/spice/CELL.spice`, the LVS schematic. `signoff/primitives.toml` lists
 every cell for drc, lvs and pex.
 
@@ -56,8 +59,8 @@ every cell for drc, lvs and pex.
 
 | primitive | file | parameters |
 |---|---|---|
-| `fet_array` | `lib/fet.tcl` | `device` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt), `w` per finger (0.42 um to 10 um), `l` (0.15 um, or 0.35 um for pfet_01v8_lvt, to 20 um), `nf` (1 to 64), `rows` (1 to 16), `nets`, `origin` |
-| `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `inside_well`, `origin` |
+| `fet_array` | `lib/fet.tcl` | `device` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt), `w` per finger (0.42 um to 10 um), `l` (0.15 um, or 0.35 um for pfet_01v8_lvt, to 20 um), `nf` (1 to 64), `rows` (1 to 16), `nets`, `origin`, `views` |
+| `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `inside_well`, `origin`, `views` |
 
 Every value is checked before anything is drawn. A value outside its range, an unknown
 device or parameter, and any kit other than sky130A (the test uses the made-up `nokit`) stop
@@ -69,6 +72,8 @@ so that two rows share one gate bar and two rows share one body tap. Sources run
 to the `S` bus, drains run up to the `D` bus, gates join on li to the `G` pad and taps join on
 li to the `B` pad. A `guard_ring` is a contacted tap loop with li and met1 on every side. A
 side that abuts a neighbour's ring can be left out, so that the two rings share one tap strip.
+Only rings of one type can share a strip, so the cell build refuses a ring whose left-out side
+lies on a ring of the other type, or on no ring at all.
 Given `around`, a ring keeps 0.27 um (difftap.3) from the drawn geometry inside, and a p ring
 around parts in an nwell (`inside_well n`) keeps 0.31 um, so that its tap stays 0.13 um
 (difftap.11) from their well. In a cell file, `around previous` sets both from the part
