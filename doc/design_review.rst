@@ -62,17 +62,22 @@ First review
        every correct mirror would fail the centroid check.
      - serious
      - Symmetric orders only, with two units a side at the least.
-     - None yet. The mirror and pair primitives (``library:mirror``, ``library:diffpair``)
-       and the geometry checker with its ``swapped_unit`` fault (``checker:centroid``,
-       ``fault:swapped_unit``) will bring it.
+     - Partly. ``lib/order.tcl`` draws only symmetric orders and refuses the rest with the
+       reason, and ``tests/order.test`` checks equal A and B centroids on each order. The
+       ``mirror-centroid-*`` and ``pair-centroid-*`` cases of ``tests/mirror.test`` and
+       ``tests/diffpair.test`` check the gate-area centroids of all twelve drawn cells
+       within 0.005 um, from the descriptions the procs return. The geometry checker with
+       its ``swapped_unit`` fault (``checker:centroid``, ``fault:swapped_unit``) will judge
+       the extracted layout.
    * - 7
      - An analog configuration without any bench-measured row ends in a spec error, so the
        primitives could never sign off.
      - serious
      - A locked characterisation table for the primitives, one bench each.
-     - Partly. ``signoff run signoff/primitives.toml`` reads the four rows and keeps them
-       open until their benches exist (``primitives:spec:*``). The mirror, pair, ladder and
-       MIM benches will close it.
+     - Partly. The mirror and pair rows are measured by ``benches/mirror.sp`` and
+       ``benches/pair.sp`` on the extracted cells and met at all five corners. The ladder
+       and MIM rows stay open until their benches exist
+       (``primitives:spec:ladder_ratio_error``, ``primitives:spec:mimcap_value_error``).
    * - 8
      - Halving the output pfet moves the 0.9 V bandwidth only from 99 to 90 MHz at
        ss 85 C, so that fault cannot fail the bandwidth row there.

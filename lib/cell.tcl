@@ -1,7 +1,7 @@
 # Parameter-set files and the build of one cell from them
 
 namespace eval tarsel::cell {
-    variable primitives {fet_array guard_ring}
+    variable primitives {fet_array guard_ring mirror diffpair}
 }
 
 # Read a parameter-set file. It is data, not a script: comment lines and one dict holding parts.
@@ -101,19 +101,23 @@ proc tarsel::cell::draw {cell} {
 
 # A ring may leave out a side only where it lies on the tap of a ring of its own type,
 # because a shared edge is one tap strip.
+# A matched primitive draws its own ring and returns it under the key ring.
 proc tarsel::cell::shared_edges {name parts} {
+    set rings {}
     set index 0
     foreach part $parts {
         incr index
-        if {[dict get $part kind] ne "guard_ring"} {
-            continue
+        if {[dict get $part kind] eq "guard_ring"} {
+            dict set rings $index $part
+        } elseif {[dict exists $part ring]} {
+            dict set rings $index [dict get $part ring]
         }
-        dict for {side band} [dict get $part open] {
+    }
+    dict for {index ring} $rings {
+        dict for {side band} [dict get $ring open] {
             set beside {}
-            set other 0
-            foreach neighbour $parts {
-                incr other
-                if {$other == $index || [dict get $neighbour kind] ne "guard_ring"} {
+            dict for {other neighbour} $rings {
+                if {$other == $index} {
                     continue
                 }
                 dict for {neighbour_side strip} [dict get $neighbour bands] {
@@ -123,13 +127,15 @@ proc tarsel::cell::shared_edges {name parts} {
                     }
                 }
             }
-            set what "part $index (guard_ring [dict get $part type])"
+            set part [lindex $parts [expr {$index - 1}]]
+            set what "part $index ([dict get $part kind] [dict get $ring type])"
             if {$beside eq ""} {
                 error "$name: $what leaves out its $side side, but no ring lies there to share it"
             }
             foreach {other type} $beside {
-                if {$type ne [dict get $part type]} {
-                    error "$name: $what leaves out its $side side beside part $other (guard_ring $type); only rings of one type can share an edge"
+                if {$type ne [dict get $ring type]} {
+                    set kind [dict get [lindex $parts [expr {$other - 1}]] kind]
+                    error "$name: $what leaves out its $side side beside part $other ($kind $type); only rings of one type can share an edge"
                 }
             }
         }

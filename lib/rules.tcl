@@ -45,6 +45,11 @@ foreach {key um rule} {
     met1_mcon_enclosure     0.03    met1.4
     met1_mcon_end           0.06    met1.5
     met1_area               0.083   met1.6
+    via_size                0.15    via.1a
+    met1_via_enclosure      0.055   via.4a
+    met1_via_end            0.085   via.5a
+    met2_via_enclosure      0.055   met2.4
+    met2_via_end            0.085   met2.5
 } {
     set tarsel::rules::value($key) $um
     set tarsel::rules::name($key) $rule

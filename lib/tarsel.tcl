@@ -4,12 +4,9 @@ namespace eval tarsel {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules params draw fet ring views cell} {
-    set path [file join $tarsel::libdir $part.tcl]
-    if {[file exists $path]} {
-        source $path
-    }
+foreach part {rules params draw fet ring order mirror diffpair views cell} {
+    source [file join $tarsel::libdir $part.tcl]
 }
-unset part path
+unset part
 
 package provide tarsel 0.1

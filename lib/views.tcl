@@ -7,12 +7,12 @@ namespace eval tarsel::views {
         nfet {
             ends   {D {20 -30} G {-20 0} S {20 30} B {20 0}}
             params {L W nf}
-            fixed  {mult 1 spiceprefix X}
+            fixed  {spiceprefix X}
         }
         pfet {
             ends   {D {20 30} G {-20 0} S {20 -30} B {20 0}}
             params {L W nf}
-            fixed  {mult 1 spiceprefix X}
+            fixed  {spiceprefix X}
         }
     }
 
@@ -162,6 +162,7 @@ proc tarsel::views::check_device {who device ports} {
     set class [dict get $classes [dict get $devices $kind]]
 
     set attributes [list name $name]
+    set checked {}
     foreach key [dict get $class params] {
         if {![dict exists $device $key]} {
             error "$who: device $name: $kind needs parameter $key"
@@ -174,7 +175,15 @@ proc tarsel::views::check_device {who device ports} {
         } elseif {![string is double -strict $value] || $value <= 0} {
             error "$who: device $name: $key = '$value' is not a positive number"
         }
-        lappend attributes $key [number $value]
+        dict set checked $key $value
+    }
+
+    # Fingers are written as parallel one-finger devices, the form the layout extracts to. The
+    # kit bins its models on the instance W, so a total W with nf above 1 can fall in a bin
+    # whose parameters fail ngspice's checks (nfet_01v8 with L=1 W=4 nf=2 does).
+    set fingers [dict get $checked nf]
+    dict with checked {
+        lappend attributes L [number $L] W [number [expr {$W / $fingers}]] nf 1 mult $fingers
     }
     lappend attributes {*}[dict get $class fixed] model $kind
 

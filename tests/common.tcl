@@ -106,3 +106,36 @@ proc netlist {sch outdir} {
     close $channel
     return [join $lines \n]
 }
+
+# Gate-area centroid of the units with one label, from the channel rectangles of a description
+proc gate_centroid {description label} {
+    set area 0.0
+    set sx 0.0
+    set sy 0.0
+    foreach unit [dict get $description units] {
+        if {[dict get $unit label] ne $label} {
+            continue
+        }
+        foreach gate [dict get $unit gates] {
+            lassign $gate x0 y0 x1 y1
+            set a [expr {($x1 - $x0) * ($y1 - $y0)}]
+            set area [expr {$area + $a}]
+            set sx [expr {$sx + $a * ($x0 + $x1) / 2.0}]
+            set sy [expr {$sy + $a * ($y0 + $y1) / 2.0}]
+        }
+    }
+    return [list [expr {$sx / $area}] [expr {$sy / $area}]]
+}
+
+# Magic DRC count of the current cell, with the full rules that sign-off uses
+proc drc_errors {} {
+    drc style drc(full)
+    select top cell
+    drc check
+    drc catchup
+    set errors {}
+    foreach {why boxes} [drc listall why] {
+        lappend errors $why [llength $boxes]
+    }
+    return [list [drc list count total] $errors]
+}

@@ -34,7 +34,7 @@ foreach {name call} {
 test direct-fet-netlist "xschem netlists the schematic of a direct fet_array call" -body {
     netlist [file join $scratch views direct_fet.sch] [file join $scratch spice]
 } -result {.subckt direct_fet S D G VDD
-XM1 D G S VDD sky130_fd_pr__pfet_01v8 L=0.5 W=2 nf=2 m=1
+XM1 D G S VDD sky130_fd_pr__pfet_01v8 L=0.5 W=1 nf=1 m=2
 .ends}
 
 test direct-ring-netlist "xschem netlists the schematic of a direct guard_ring call" -body {

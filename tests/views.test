@@ -79,14 +79,14 @@ test views-3.1 {two-port cell netlists with its ports and device} -body {
     set sch [lindex [tarsel::views::write diode $diode [file join $scratch net]] 1]
     netlist $sch [file join $scratch net_out]
 } -result {.subckt diode D S
-XM1 D D S S sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 m=1
+XM1 D D S S sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=2
 .ends}
 
 test views-3.2 {four-port cell netlists in description order} -body {
     set sch [lindex [tarsel::views::write fet $fet [file join $scratch net]] 1]
     netlist $sch [file join $scratch net_out]
 } -result {.subckt fet S D G B
-XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 m=1
+XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=2
 .ends}
 
 test views-3.3 {schematic without its symbol keeps the port order} -body {
@@ -95,7 +95,7 @@ test views-3.3 {schematic without its symbol keeps the port order} -body {
     file delete [file join $scratch alone alone.sym]
     netlist $sch [file join $scratch alone_out]
 } -result {.subckt alone G B S D
-XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.84 nf=2 m=1
+XM1 D G S B sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 m=2
 .ends}
 
 test views-3.4 {guard ring alone has a port and no device} -body {
@@ -119,9 +119,24 @@ test views-3.5 {every device flavour, with an internal net} -body {
 } -result {.subckt flavours OUT IN VDD VSS
 XMN mid IN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1 nf=1 m=1
 XMNL OUT IN mid VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.42 nf=1 m=1
-XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2 nf=2 m=1
-XMPL OUT IN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=4.2 nf=4 m=1
+XMP OUT IN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 m=2
+XMPL OUT IN VDD VDD sky130_fd_pr__pfet_01v8_lvt L=0.35 W=1.05 nf=1 m=4
 .ends}
+
+test views-3.6 {fingers netlist as one-finger devices, which the kit's binned models accept} -body {
+    set desc {ports {D S B} devices {{name M1 device nfet_01v8 W 4 L 1 nf 2 pins {D D G D S S B B}}}}
+    set sch [lindex [tarsel::views::write binned $desc [file join $scratch net]] 1]
+    set text [netlist $sch [file join $scratch net_out]]
+    set deck [file join $scratch binned.sp]
+    set handle [open $deck w]
+    puts $handle "* one op point of the binned device"
+    puts $handle ".lib [file join $env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt"
+    puts $handle $text
+    puts $handle "X1 d 0 0 binned\nVd d 0 0.9\n.control\nset num_threads=1\nop\nprint i(vd)\n.endc\n.end"
+    close $handle
+    set output [exec ngspice -b $deck 2>@1]
+    list [lindex [split $text \n] 1] [regexp {Fatal} $output] [regexp -line {^i\(vd\) = } $output]
+} -result {{XM1 D D S B sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2} 0 1}
 
 # Refused descriptions
 test views-4.1 {unknown device} -body {

@@ -61,6 +61,8 @@ every cell for drc, lvs and pex.
 |---|---|---|
 | `fet_array` | `lib/fet.tcl` | `device` (nfet_01v8, nfet_01v8_lvt, pfet_01v8, pfet_01v8_lvt), `w` per finger (0.42 um to 10 um), `l` (0.15 um, or 0.35 um for pfet_01v8_lvt, to 20 um), `nf` (1 to 64), `rows` (1 to 16), `nets`, `origin`, `views` |
 | `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `inside_well`, `origin`, `views` |
+| `mirror` | `lib/mirror.tcl` | `device`, `w` per finger (0.42 um to 10 um), `l`, `ratio` N of 1:N (1 to 16), `units` of the reference (1 to 16), `dummies` per end (1 to 4), `nets` (REF OUT S B), `origin`, `ring_omit`, `views` |
+| `diffpair` | `lib/diffpair.tcl` | `device`, `w` per finger (0.63 um to 10 um), `l`, `units` a side (2 to 16), `rows` (1 or 2), `dummies` per end (1 to 4), `nets` (GA GB DA DB S B), `origin`, `ring_omit`, `views` |
 
 Every value is checked before anything is drawn. A value outside its range, an unknown
 device or parameter, and any kit other than sky130A (the test uses the made-up `nokit`) stop
@@ -79,10 +81,55 @@ around parts in an nwell (`inside_well n`) keeps 0.31 um, so that its tap stays 
 (difftap.11) from their well. In a cell file, `around previous` sets both from the part
 drawn just before.
 
+### Matched primitives
+
+A `mirror` or `diffpair` unit is two gate fingers around their own drain column, and the
+source columns between units are shared, so the whole row is one diffusion. Each row ends in
+dummy fingers whose gates and both sides sit on the source net. They are drawn as shorted
+devices in the schematic, and signoff's LVS drops them. Both primitives draw their own guard
+ring on the body net (a p ring for nfets, a filled n ring for pfets), and `ring_omit` leaves
+sides out for a neighbour's ring.
+
+The unit order comes from `lib/order.tcl` and is always symmetric, so that the A and B
+gate-area centroids coincide:
+
+| primitive | parameters | order |
+|---|---|---|
+| mirror | ratio 1, units 2 | D A B B A D |
+| mirror | ratio 4, units 1 | D B B A B B D |
+| mirror | ratio 3, units 2 | D B B B A A B B B D |
+| diffpair | units 2, rows 1 | D A B B A D |
+| diffpair | units 4, rows 2 | D A B B A D over D B A A B D |
+
+A ratio that has no symmetric order is refused with the reason, for example 1:3 with one
+reference unit, which must be split into two. A one-row pair needs an even number of units a
+side, and a two-row pair a multiple of four.
+
+In a mirror the gate bar runs above the row, and the A drains join it on li. The reference
+current reaches the A drains on a met2 bus (REF), so that no current flows along the gate
+bar and every gate sees the same voltage. The OUT bus is on met1 above the row and the S bus
+on met1 below it. In a pair each unit's two gates join on a short poly bar, above the row for
+A and below for B, and li strips take them to the GA and GB pads. The drains run up to DA and
+down to DB on met1, and every source column has via1 to a met2 tail bus (S). Two-row pairs
+mirror the second row so that both A sides share the middle channel.
+
+A pair's end source columns carry one finger's current and the inner ones two, so the end
+columns get half the contact cuts. Magic's extraction gives each finger's share of a contact
+its own resistance, and with full end columns the A fingers at the row ends saw about half the
+source resistance of the others. At tt the smallest pfet pair read 557 uV of offset with
+0.42 um fingers, and 365 uV with 0.63 um fingers and full end columns. With half end columns
+it reads 195 uV. The narrowest pair finger is therefore 0.63 um, the narrowest whose columns
+hold two cuts.
+
+Views write every finger as a parallel one-finger device (`W` per finger, `nf=1`, `m` the
+finger count), the form the layout extracts to. The kit bins its models on the instance `W`,
+and a total `W` with `nf` above 1 can fall in a bin that ngspice refuses (nfet_01v8 with
+`L=1 W=4 nf=2` stops with a negative Dsub).
+
 ## Cells
 
 Every cell passes drc, lvs and pex in `signoff run signoff/primitives.toml` (run on commit
-702dde2, 2026-12-19, verdict OPEN on the four characterisation rows only). The area is
+COMMIT, 2026-12-19, verdict OPEN on the ladder and MIM rows only). The area is
 signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes, which includes the
 implant layers. It exceeds the drawn box of an nfet array by the 0.025 um that the p-tap
 implant reaches below the body pad.
@@ -98,14 +145,60 @@ implant reaches below the body pad.
 | `ring_p_min` | smallest p ring (0.17 um wide) around `nfet_min`'s array | 6.452 |
 | `ring_n_pfet` | n ring around `pfet_nf4`'s array, in one well | 17.509 |
 | `ring_p_pair` | two `nfet_min` arrays in p rings that share one edge | 11.832 |
+| `nfetlvt_min` | nfet_01v8_lvt, w 0.42, l 0.15, one finger | 2.023 |
+| `nfetlvt_in` | nfet_01v8_lvt, w 5, l 0.5, eight fingers in two rows | 47.771 |
+| `pfetlvt_min` | pfet_01v8_lvt, w 0.42, l 0.35, one finger | 3.577 |
+| `pfetlvt_in` | pfet_01v8_lvt, w 5, l 0.5, eight fingers in two rows | 53.311 |
+| `mirror_n_min` | nfet_01v8 1:1, w 0.42, l 0.15, two units a side | 13.632 |
+| `mirror_n_tail` | nfet_01v8 1:4, w 2, l 1, reference centred | 66.625 |
+| `mirror_n_large` | nfet_01v8 1:3, w 5, l 2, reference split, two dummies an end | 327.92 |
+| `mirror_p_min` | pfet_01v8 1:1, w 0.42, l 0.15, two units a side | 15.054 |
+| `mirror_p_sum` | pfet_01v8 1:2, w 2, l 1, reference centred | 49.031 |
+| `mirror_p_large` | pfet_01v8 1:1, w 5, l 2, four units a side, two dummies an end | 338.11 |
+| `pair_nl_min` | nfet_01v8_lvt, w 0.63, l 0.15, two units a side | 18.904 |
+| `pair_nl_in` | nfet_01v8_lvt, w 5, l 0.5, four units a side | 118.2 |
+| `pair_nl_large` | nfet_01v8_lvt, w 5, l 1, eight units a side in two rows | 333.55 |
+| `pair_pl_min` | pfet_01v8_lvt, w 0.63, l 0.35, two units a side | 26.816 |
+| `pair_pl_in` | pfet_01v8_lvt, w 5, l 0.5, four units a side in two rows | 138.51 |
+| `pair_pl_large` | pfet_01v8_lvt, w 5, l 1, eight units a side in two rows, two dummies an end | 375.33 |
 
 signoff's LVS refuses a schematic without a device, so every ring cell surrounds an array.
 The bare smallest ring (inner box 0.55 um square) is drawn and DRC-checked in Magic by
 `tests/ring.test` only.
 
+## Characterisation
+
+Each bench holds every cell of its primitive and prints one value per cell. signoff runs it
+on the extracted netlists at its five corners (tt, ss and ff at 85 C and -40 C).
+
+`benches/mirror.sp` feeds each mirror its reference current and holds OUT at the REF voltage
+with a voltage-controlled source, so both drains sit at the same voltage. It prints
+`ratio_err_pct` = |Iout / (N Iref) - 1| x 100. The tail and summing mirrors run at their
+linamp currents (50 uA into 1:4, 40 uA into 1:2), the others at 5 uA to 20 uA.
+
+`benches/pair.sp` runs each pair at 2.5 uA per um of width a side, the density of the linamp
+input pairs, into equal resistor loads that drop 0.3 V at a common mode of 0.9 V. A
+high-gain loop moves GA until the two drains match, and `vos_uv` is |GA - GB|.
+
+| row | limit | worst cell | worst value | where |
+|---|---|---|---|---|
+| mirror ratio error | 1 % | `mirror_p_min` | 0.728 % | ff_cold |
+| pair offset | 200 uV | `pair_pl_min` | 197.5 uV | ss_hot |
+
+The figures are from the same run as the areas above. The worst pair is close to its limit.
+Its remaining offset comes from source-side wiring: shorting every S resistor of the
+extracted netlist takes it to 0.2 uV. The extraction joins the two sides of the right-hand
+dummy into one node, which gives the A finger beside it a second contact path that the
+left-hand end does not have.
+
+`tests/crosscheck.test` checks both benches against a second calculation on the schematic
+netlists at tt. Every mirror's ratio error is below 1e-10 % there. With the A load 1 % high,
+`pair_nl_in` reads -604.7 uV against -dR/R x I/gm = -607.5 uV, and `pair_pl_in` reads
++1146.0 uV against +1152.6 uV, where I and gm come from a separate open-loop run.
+
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
-characterisation rows of `signoff/primitives.toml` stay open until the mirror, pair, ladder
-and MIM primitives and their benches exist. The design review and its follow-up are tracked
+ladder and MIM rows of `signoff/primitives.toml` stay open until those primitives and their
+benches exist. The design review and its follow-up are tracked
 in `doc/design_review.rst`.
