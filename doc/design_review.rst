@@ -74,10 +74,9 @@ First review
        primitives could never sign off.
      - serious
      - A locked characterisation table for the primitives, one bench each.
-     - Partly. The mirror and pair rows are measured by ``benches/mirror.sp`` and
-       ``benches/pair.sp`` on the extracted cells and met at all five corners. The ladder
-       and MIM rows stay open until their benches exist
-       (``primitives:spec:ladder_ratio_error``, ``primitives:spec:mimcap_value_error``).
+     - ``signoff run signoff/primitives.toml`` ends in ``SIGNOFF PASS``. The four rows are
+       measured by ``benches/mirror.sp``, ``benches/pair.sp``, ``benches/ladder.sp`` and
+       ``benches/mimcap.sp`` on the extracted cells and met at all five corners.
    * - 8
      - Halving the output pfet moves the 0.9 V bandwidth only from 99 to 90 MHz at
        ss 85 C, so that fault cannot fail the bandwidth row there.

@@ -1,7 +1,7 @@
 # Parameter-set files and the build of one cell from them
 
 namespace eval tarsel::cell {
-    variable primitives {fet_array guard_ring mirror diffpair}
+    variable primitives {fet_array guard_ring mirror diffpair mimcap_array res_ladder}
 }
 
 # Read a parameter-set file. It is data, not a script: comment lines and one dict holding parts.
@@ -58,6 +58,7 @@ proc tarsel::cell::draw {cell} {
     tarsel::draw::new_cell
     set ports {}
     set devices {}
+    set counts {}
     set bbox {}
     set core {}
     set previous {}
@@ -81,7 +82,9 @@ proc tarsel::cell::draw {cell} {
             }
         }
         foreach device [dict get $part devices] {
-            dict set device name M[expr {[llength $devices] + 1}]
+            set prefix [string index [dict get $device name] 0]
+            dict incr counts $prefix
+            dict set device name $prefix[dict get $counts $prefix]
             lappend devices $device
         }
         dict for {port shapes} [dict get $part pins] {

@@ -50,6 +50,28 @@ foreach {key um rule} {
     met1_via_end            0.085   via.5a
     met2_via_enclosure      0.055   met2.4
     met2_via_end            0.085   met2.5
+    polyres_width           0.35    poly.1a
+    polyres_space           0.48    poly.9
+    polyres_licon_length    2.0     licon.1c
+    via2_size               0.2     via2.1a
+    met2_via2_enclosure     0.04    via2.4
+    met2_via2_end           0.085   via2.4a
+    met3_via2_enclosure     0.065   met3.4
+    met3_width              0.3     met3.1
+    met3_space              0.3     met3.2
+    met3_area               0.24    met3.6
+    via3_size               0.2     via3.1
+    met3_via3_enclosure     0.06    via3.4
+    met3_via3_end           0.09    via3.5
+    met4_via3_enclosure     0.065   met4.3
+    met4_width              0.3     met4.1
+    met4_space              0.3     met4.2
+    met4_area               0.24    met4.4a
+    capm_space              0.84    capm.2a
+    bottom_plate_space      1.2     capm.2b
+    met3_capm_enclosure     0.14    capm.3
+    capm_via3_enclosure     0.14    capm.4
+    capm_via3_space         0.14    capm.5
 } {
     set tarsel::rules::value($key) $um
     set tarsel::rules::name($key) $rule

@@ -4,7 +4,7 @@ namespace eval tarsel {
     variable libdir [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules params draw fet ring order mirror diffpair views cell} {
+foreach part {rules params draw fet ring order mirror diffpair mimcap resladder views cell} {
     source [file join $tarsel::libdir $part.tcl]
 }
 unset part

@@ -14,6 +14,16 @@ namespace eval tarsel::views {
             params {L W nf}
             fixed  {spiceprefix X}
         }
+        cap {
+            ends   {c0 {0 -30} c1 {0 30}}
+            params {W L mult}
+            fixed  {spiceprefix X}
+        }
+        res {
+            ends   {P {0 -30} M {0 30} B {-20 0}}
+            params {L mult}
+            fixed  {spiceprefix X}
+        }
     }
 
     # Each device is drawn with sky130_fd_pr/DEVICE.sym and model DEVICE
@@ -22,6 +32,12 @@ namespace eval tarsel::views {
         nfet_01v8_lvt  nfet
         pfet_01v8      pfet
         pfet_01v8_lvt  pfet
+        cap_mim_m3_1   cap
+        res_high_po_0p35 res
+        res_high_po_0p69 res
+        res_high_po_1p41 res
+        res_high_po_2p85 res
+        res_high_po_5p73 res
     }
 
     variable header "v {xschem version=3.4.5 file_version=1.2}"
@@ -168,9 +184,9 @@ proc tarsel::views::check_device {who device ports} {
             error "$who: device $name: $kind needs parameter $key"
         }
         set value [dict get $device $key]
-        if {$key eq "nf"} {
+        if {$key in {nf mult}} {
             if {![string is entier -strict $value] || $value < 1} {
-                error "$who: device $name: nf = '$value' is not a whole number of fingers"
+                error "$who: device $name: $key = '$value' is not a whole number of [expr {$key eq "nf" ? "fingers" : "devices"}]"
             }
         } elseif {![string is double -strict $value] || $value <= 0} {
             error "$who: device $name: $key = '$value' is not a positive number"
@@ -178,13 +194,7 @@ proc tarsel::views::check_device {who device ports} {
         dict set checked $key $value
     }
 
-    # Fingers are written as parallel one-finger devices, the form the layout extracts to. The
-    # kit bins its models on the instance W, so a total W with nf above 1 can fall in a bin
-    # whose parameters fail ngspice's checks (nfet_01v8 with L=1 W=4 nf=2 does).
-    set fingers [dict get $checked nf]
-    dict with checked {
-        lappend attributes L [number $L] W [number [expr {$W / $fingers}]] nf 1 mult $fingers
-    }
+    lappend attributes {*}[instance_values [dict get $devices $kind] $checked]
     lappend attributes {*}[dict get $class fixed] model $kind
 
     set pins [dict get $device pins]
@@ -209,6 +219,25 @@ proc tarsel::views::check_device {who device ports} {
         }
     }
     return [list $name sky130_fd_pr/$kind.sym $ends $attributes $nets]
+}
+
+# Attributes of the kit symbol from the checked description values
+proc tarsel::views::instance_values {class checked} {
+    dict with checked {}
+    switch -- $class {
+        nfet - pfet {
+            # Fingers are written as parallel one-finger devices, the form the layout extracts
+            # to. The kit bins its models on the instance W, so a total W with nf above 1 can
+            # fall in a bin whose parameters fail ngspice's checks (nfet_01v8 L=1 W=4 nf=2 does).
+            return [list L [number $L] W [number [expr {$W / $nf}]] nf 1 mult $nf]
+        }
+        cap {
+            return [list W [number $W] L [number $L] MF $mult]
+        }
+        res {
+            return [list L [number $L] mult $mult]
+        }
+    }
 }
 
 proc tarsel::views::attribute_text {attributes} {

@@ -8,7 +8,7 @@ foreach {file expected} {
     missing.tcl             {cell file */missing.tcl does not exist}
     garbled.tcl             {cell file */garbled.tcl is garbled: expected 'parts {PRIMITIVE {PARAMS} ...}' after the comments}
     unknown_key.tcl         {cell file */unknown_key.tcl: unknown key 'finger'; the only key is parts}
-    unknown_primitive.tcl   {cell file */unknown_primitive.tcl: unknown primitive 'bjt_array'; known primitives are fet_array, guard_ring, mirror, diffpair}
+    unknown_primitive.tcl   {cell file */unknown_primitive.tcl: unknown primitive 'bjt_array'; known primitives are fet_array, guard_ring, mirror, diffpair, mimcap_array, res_ladder}
     odd_parts.tcl           {cell file */odd_parts.tcl is garbled: parts must hold PRIMITIVE {PARAMS} pairs}
     params_not_dict.tcl     {cell file */params_not_dict.tcl is garbled: the parameters of fet_array are not a dict}
     empty.tcl               {cell file */empty.tcl has no parts}

@@ -155,6 +155,62 @@ foreach {cell index pmos tail load edit sign} {
     } -result agrees
 }
 
+# Ladder: with the first segment of ladder_bias at half length, the taps follow the divider of
+# the segment resistances. Those come from a second run of one kit resistor at each length.
+proc kit_resistance {class length} {
+    global models
+    set lines [list "* one res_high_po_$class of L=$length" ".lib $models tt" \
+        "V1 a 0 1" "X1 a 0 0 sky130_fd_pr__res_high_po_$class L=$length mult=1" \
+        ".control" "set num_threads=1" "op" "let r = 1 / abs(i(v1))" "print r" ".endc" ".end"]
+    return [values_of [simulate res_${class}_$length [join $lines \n]\n {r 1}] r]
+}
+
+test crosscheck-ladder-divider "ladder_bias with a short first segment: the bench's tap error equals the divider's" -body {
+    set netlists [schematic_netlists {ladder_min ladder_bias ladder_large}]
+    set path [lindex $netlists 1]
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    if {![regsub {(XR1 T1 P B sky130_fd_pr__res_high_po_0p69 L=)12 } $text {\16 } text]} {
+        error "ladder_bias netlist has no first segment of L=12"
+    }
+    set edited [file join $work ladder_bias_short.spice]
+    set handle [open $edited w]
+    puts -nonewline $handle $text
+    close $handle
+    set deck [bench_deck [file join $root benches ladder.sp] [lreplace $netlists 1 1 $edited]]
+    set printed [lindex [values_of [simulate ladder_short $deck {ratio_err_pct 3}] ratio_err_pct] 1]
+
+    set short [kit_resistance 0p69 6]
+    set long [kit_resistance 0p69 12]
+    set total [expr {$short + 3 * $long}]
+    set worst 0.0
+    foreach k {1 2 3} {
+        set tap [expr {(4 - $k) * $long / $total}]
+        set ideal [expr {(4 - $k) / 4.0}]
+        set worst [expr {max($worst, abs($tap / $ideal - 1))}]
+    }
+    set expected [expr {$worst * 100}]
+    puts [format "ladder_bias, first segment at L=6: bench %.4f %%, divider of %.1f and 3 x %.1f ohm %.4f %%" \
+        $printed $short $long $expected]
+    expr {abs($printed / $expected - 1) < 0.01 ? "agrees" : "bench $printed %, divider $expected %"}
+} -result agrees
+
+# MIM: the bench's AC reading of mim_miller's group against the model card by hand. At tt the
+# card gives C = 2.0 fF/um2 x (W + 0.15 um) x (L + 0.15 um) a unit (sw_cap_mim_ca and
+# sw_cap_mim_dw of parameters_cap_nom.spice), so four 12.06 um units make
+# 4 x 2.0 x 12.21 x 12.21 fF = 1192.67 fF.
+test crosscheck-mim-miller "mim_miller's capacitance read by the bench equals the model card by hand" -body {
+    set netlists [schematic_netlists {mim_min mim_miller mim_pair mim_large}]
+    set deck [bench_deck [file join $root benches mimcap.sp] $netlists \
+        [list [list "print cap_err_pct" "print cap_err_pct\nlet miller_ff = abs(imag(i(vba2))) / (2 * pi * 1e6) * 1e15\nprint miller_ff"]]]
+    set values [simulate mim_miller $deck {cap_err_pct 6 miller_ff 1}]
+    set measured [values_of $values miller_ff]
+    set hand [expr {4 * 2.0 * (12.06 + 0.15) * (12.06 + 0.15)}]
+    puts [format "mim_miller: bench %.2f fF, model card by hand %.2f fF" $measured $hand]
+    expr {abs($measured / $hand - 1) < 0.002 ? "agrees" : "bench $measured fF, hand $hand fF"}
+} -result agrees
+
 # The helpers themselves
 test crosscheck-missing-cell "a deck whose cell has no netlist fails" -body {
     refusal {simulate missing "* missing cell\nX1 a b nosuchcell\n.control\nop\n.endc\n.end\n" {x 1}}

@@ -138,6 +138,21 @@ test views-3.6 {fingers netlist as one-finger devices, which the kit's binned mo
     list [lindex [split $text \n] 1] [regexp {Fatal} $output] [regexp -line {^i\(vd\) = } $output]
 } -result {{XM1 D D S B sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 m=2} 0 1}
 
+test views-3.7 {MIM and res_high_po devices netlist with their kit names} -body {
+    set desc {
+        ports {TOP BOT P M VSS}
+        devices {
+            {name C1 device cap_mim_m3_1 W 5 L 5 mult 4 pins {c0 TOP c1 BOT}}
+            {name R1 device res_high_po_0p69 L 3.5 mult 2 pins {P P M M B VSS}}
+        }
+    }
+    set sch [lindex [tarsel::views::write passives $desc [file join $scratch net]] 1]
+    netlist $sch [file join $scratch net_out]
+} -result {.subckt passives TOP BOT P M VSS
+XC1 TOP BOT sky130_fd_pr__cap_mim_m3_1 W=5 L=5 m=4
+XR1 M P VSS sky130_fd_pr__res_high_po_0p69 L=3.5 mult=2 m=2
+.ends}
+
 # Refused descriptions
 test views-4.1 {unknown device} -body {
     tarsel::views::write bad {ports {D S} devices {{name M1 device nfet_05v0 W 1 L 0.5 nf 1 pins {D D G D S S B S}}}} [file join $scratch bad]

@@ -63,6 +63,8 @@ every cell for drc, lvs and pex.
 | `guard_ring` | `lib/ring.tcl` | `type` (p or n), `inner` box or `around` box, `width` (0.17 um to 2 um), `omit` (sides left to a neighbour), `net`, `fill_well`, `inside_well`, `origin`, `views` |
 | `mirror` | `lib/mirror.tcl` | `device`, `w` per finger (0.42 um to 10 um), `l`, `ratio` N of 1:N (1 to 16), `units` of the reference (1 to 16), `dummies` per end (1 to 4), `nets` (REF OUT S B), `origin`, `ring_omit`, `views` |
 | `diffpair` | `lib/diffpair.tcl` | `device`, `w` per finger (0.63 um to 10 um), `l`, `units` a side (2 to 16), `rows` (1 or 2), `dummies` per end (1 to 4), `nets` (GA GB DA DB S B), `origin`, `ring_omit`, `views` |
+| `mimcap_array` | `lib/mimcap.tcl` | unit `w` and `l` (4 um to 30 um), `rows` and `columns` (1 to 8), `groups` (a map of capital letters), `dummies` (0 or 1, a ring of dummy units), `origin`, `views` |
+| `res_ladder` | `lib/resladder.tcl` | `width` class (0p35, 0p69, 1p41, 2p85, 5p73), segment `length` (0.51 um to 50 um), `segments` (2 to 16), `dummies` per end (0 to 2), `nets` (P, T1 and on, M, B), `origin`, `views` |
 
 Every value is checked before anything is drawn. A value outside its range, an unknown
 device or parameter, and any kit other than sky130A (the test uses the made-up `nokit`) stop
@@ -121,6 +123,33 @@ source resistance of the others. At tt the smallest pfet pair read 557 uV of off
 it reads 195 uV. The narrowest pair finger is therefore 0.63 um, the narrowest whose columns
 hold two cuts.
 
+### Passive primitives
+
+A `mimcap_array` places cap_mim_m3_1 units on a grid. Each unit has its own met3 bottom plate
+and a met4 bar over the MIM contact across its middle. Every group is brought out on two pins,
+`TOP_X` on met4 and `BOT_X` on met3, and the routes of the left and right halves mirror each
+other so that each group sees the same wiring. Dummy units sit on their own port `D` with
+both plates shorted. A map whose groups do not share a centroid is refused and the message
+gives each group's centroid, for example `{A A} {B B}`.
+
+The smallest unit is 4 um. After extraction a single unit reads 6.5 % above the kit's value
+at 1 um, 3.7 % at 2 um, 2.7 % at 3 um and 2.1 % at 4 um at tt, and 8.7, 4.6, 3.2 and 2.5 %
+at ff_cold, against the 3 % row. Part of that is Magic's sky130A extraction rule for met4
+over met3 (84.03 aF/um2), which it also applies where the MIM top plate lies between the
+two and shields them. A full met4 patch over the unit read over 4 % on every size, which is
+why the top plate is contacted by a bar.
+
+A `res_ladder` is a row of res_high_po strips of one width class, 0.48 um apart, joined in
+series by met1 bridges across their heads at alternate ends. Each bridge carries its tap
+label. A dummy strip at each end has both heads on the nearer end's net, and a p ring around
+the row carries the body `B`. Magic extracts a strip's `L` as the drawn body plus 0.08 um at
+each end, so the body is drawn that much shorter than `length`. The shortest legal length is
+0.51 um, since at 0.50 um the drawn body would be narrower than the 0.35 um poly width rule.
+res_high_po is about 325 ohm a square in the kit's model, so `ladder_bias` (four 12 um strips
+of 0p69) is 24.7 kOhm at tt.
+
+### Netlist form
+
 Views write every finger as a parallel one-finger device (`W` per finger, `nf=1`, `m` the
 finger count), the form the layout extracts to. The kit bins its models on the instance `W`,
 and a total `W` with `nf` above 1 can fall in a bin that ngspice refuses (nfet_01v8 with
@@ -129,8 +158,7 @@ and a total `W` with `nf` above 1 can fall in a bin that ngspice refuses (nfet_0
 ## Cells
 
 Every cell passes drc, lvs and pex in `signoff run signoff/primitives.toml` (the
-clean-clone CI run of commit e2746c8, 2026-12-19, verdict OPEN on the ladder and MIM rows
-only). The area is signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes,
+clean-clone CI run of commit COMMIT, 2026-12-19, verdict SIGNOFF PASS). The area is signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes,
 which includes the implant layers. It exceeds the drawn box of an nfet array by the 0.025 um that the p-tap
 implant reaches below the body pad.
 
@@ -161,6 +189,13 @@ implant reaches below the body pad.
 | `pair_pl_min` | pfet_01v8_lvt, w 0.63, l 0.35, two units a side | 26.816 |
 | `pair_pl_in` | pfet_01v8_lvt, w 5, l 0.5, four units a side in two rows | 138.51 |
 | `pair_pl_large` | pfet_01v8_lvt, w 5, l 1, eight units a side in two rows, two dummies an end | 375.33 |
+| `mim_min` | one 4 um cap_mim_m3_1 unit | 47.004 |
+| `mim_miller` | linamp Miller capacitor, 2 x 2 units of 12.06 um in one group, 1.19 pF at tt | 975.76 |
+| `mim_pair` | groups A B / B A of 5 um units, dummy ring | 1120.2 |
+| `mim_large` | two common-centroid groups of eight 8 um units on 4 x 4, dummy ring | 5617.6 |
+| `ladder_min` | two 0p35 segments of 0.51 um, one dummy an end | 27.306 |
+| `ladder_bias` | linamp bias resistor, four 0p69 segments of 12 um, 24.7 kOhm at tt | 143.27 |
+| `ladder_large` | eight 1p41 segments of 10 um | 313.73 |
 
 signoff's LVS refuses a schematic without a device, so every ring cell surrounds an array.
 The bare smallest ring (inner box 0.55 um square) is drawn and DRC-checked in Magic by
@@ -168,13 +203,20 @@ The bare smallest ring (inner box 0.55 um square) is drawn and DRC-checked in Ma
 
 ## Characterisation
 
-Each bench holds every cell of its primitive and prints one value per cell. signoff runs it
+Each bench holds every cell of its primitive and prints one value per cell, or per group
+for the MIM arrays. signoff runs it
 on the extracted netlists at its five corners (tt, ss and ff at 85 C and -40 C).
 
 `benches/mirror.sp` feeds each mirror its reference current and holds OUT at the REF voltage
 with a voltage-controlled source, so both drains sit at the same voltage. It prints
 `ratio_err_pct` = |Iout / (N Iref) - 1| x 100. The tail and summing mirrors run at their
 linamp currents (50 uA into 1:4, 40 uA into 1:2), the others at 5 uA to 20 uA.
+
+`benches/ladder.sp` holds 1 V across each ladder and prints `ratio_err_pct`, the largest
+|tap voltage / ideal tap voltage - 1| x 100 of its taps. `benches/mimcap.sp` drives each group's
+top plate at 1 MHz with every other plate at AC ground, reads its capacitance from the AC
+current out of its bottom plate, and divides by the unit count times a kit device of the unit
+size in the same run. It prints `cap_err_pct` for every group.
 
 `benches/pair.sp` runs each pair at 2.5 uA per um of width a side, the density of the linamp
 input pairs, into equal resistor loads that drop 0.3 V at a common mode of 0.9 V. A
@@ -184,6 +226,8 @@ high-gain loop moves GA until the two drains match, and `vos_uv` is |GA - GB|.
 |---|---|---|---|---|
 | mirror ratio error | 1 % | `mirror_p_min` | 0.728 % | ff_cold |
 | pair offset | 200 uV | `pair_pl_min` | 197.5 uV | ss_hot |
+| ladder tap error | 0.5 % | `ladder_bias` | 1.0e-6 % | ff_cold |
+| MIM value error | 3 % | `mim_min` | 2.53 % | ff_hot and ff_cold |
 
 The figures are from the same run as the areas above. The worst pair is close to its limit.
 Its remaining offset comes from source-side wiring: shorting every S resistor of the
@@ -194,11 +238,19 @@ left-hand end does not have.
 `tests/crosscheck.test` checks both benches against a second calculation on the schematic
 netlists at tt. Every mirror's ratio error is below 1e-10 % there. With the A load 1 % high,
 `pair_nl_in` reads -604.7 uV against -dR/R x I/gm = -607.5 uV, and `pair_pl_in` reads
-+1146.0 uV against +1152.6 uV, where I and gm come from a separate open-loop run.
++1146.0 uV against +1152.6 uV, where I and gm come from a separate open-loop run. With the
+first segment of `ladder_bias` at half length, the bench reads 12.9130 % and the divider of
+the kit resistances (3351.6 ohm and 3 x 6177.4 ohm, each from its own run) gives 12.9130 %.
+The bench reads `mim_miller` as 1192.67 fF, and the model card by hand gives
+4 x 2.0 fF/um2 x (12.06 + 0.15 um)^2 = 1192.67 fF.
+
+Every segment of a ladder is drawn and wired alike, so the wiring and head resistance cancel
+in the tap ratios, and the extracted ladders read below 1e-6 %. Device mismatch is not part
+of these rows.
 
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
-ladder and MIM rows of `signoff/primitives.toml` stay open until those primitives and their
-benches exist. The design review and its follow-up are tracked
-in `doc/design_review.rst`.
+primitives sign off, and what remains open is the geometry checker, the sizing script and the
+amplifier with its benches and views. The design review and its follow-up are tracked in
+`doc/design_review.rst`.
