@@ -158,8 +158,9 @@ and a total `W` with `nf` above 1 can fall in a bin that ngspice refuses (nfet_0
 ## Cells
 
 Every cell passes drc, lvs and pex in `signoff run signoff/primitives.toml` (the
-clean-clone CI run of commit COMMIT, 2026-12-19, verdict SIGNOFF PASS). The area is signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes,
-which includes the implant layers. It exceeds the drawn box of an nfet array by the 0.025 um that the p-tap
+clean-clone CI run of commit c06a377, 2026-12-19, verdict SIGNOFF PASS). The area is
+signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes, which includes the
+implant layers. It exceeds the drawn box of an nfet array by the 0.025 um that the p-tap
 implant reaches below the body pad.
 
 | cell | contents | area (um2) |
