@@ -12,7 +12,10 @@ LIB      := $(wildcard lib/*.tcl)
 LAYOUTS  := $(CELLS:%=$(BUILD)/mag/%.mag)
 NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 
-.PHONY: all cells signoff test clean
+CHECK_CELLS  ?= $(CELLS)
+CHECK_REPORT ?= reports/geometry.txt
+
+.PHONY: all cells check signoff test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -36,7 +39,15 @@ $(BUILD)/spice/%.spice: $(BUILD)/xschem/%.sch
 	  -o $(abspath $(BUILD)/spice) $< >$(BUILD)/spice/$*.log 2>&1 || true
 	@test -s $@ || { cat $(BUILD)/spice/$*.log; echo "no netlist for $*"; exit 1; }
 
-signoff: cells
+# Geometry checker in its own empty folder; it prints a line per cell and per finding
+check: $(LAYOUTS)
+	@rm -rf $(BUILD)/check/run && mkdir -p $(BUILD)/check/run $(dir $(CHECK_REPORT))
+	cd $(BUILD)/check/run && CHECK_CELLS="$(CHECK_CELLS)" CHECK_BUILD=$(abspath $(BUILD)) \
+	  CHECK_REPORT=$(abspath $(CHECK_REPORT)) CHECK_COMMAND="make check" \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath check/geometry.tcl) </dev/null >magic.log 2>&1; \
+	  status=$$?; grep -E '^(geometry|FINDING|CELL) ' magic.log; exit $$status
+
+signoff: cells check
 	signoff run signoff/primitives.toml
 
 test:

@@ -62,13 +62,13 @@ First review
        every correct mirror would fail the centroid check.
      - serious
      - Symmetric orders only, with two units a side at the least.
-     - Partly. ``lib/order.tcl`` draws only symmetric orders and refuses the rest with the
-       reason, and ``tests/order.test`` checks equal A and B centroids on each order. The
-       ``mirror-centroid-*`` and ``pair-centroid-*`` cases of ``tests/mirror.test`` and
-       ``tests/diffpair.test`` check the gate-area centroids of all twelve drawn cells
-       within 0.005 um, from the descriptions the procs return. The geometry checker with
-       its ``swapped_unit`` fault (``checker:centroid``, ``fault:swapped_unit``) will judge
-       the extracted layout.
+     - Covered. ``lib/order.tcl`` draws only symmetric orders and refuses the rest with the
+       reason (``tests/order.test``). ``check/geometry.tcl`` reads the A and B gates of the
+       extracted layout and passes all twelve mirror and pair cells at their three parameter
+       sets (``make check``, and the ``geometry-real-*`` cases of ``tests/geometry.test``).
+       ``geometry-centroid-x-past`` and ``geometry-centroid-y-past`` flag a centroid
+       0.0051 um off, ``geometry-centroid-swapped`` flags D A B A B D, and the
+       ``swapped_unit`` fault of ``signoff/primitives.toml`` is caught.
    * - 7
      - An analog configuration without any bench-measured row ends in a spec error, so the
        primitives could never sign off.

@@ -202,6 +202,51 @@ signoff's LVS refuses a schematic without a device, so every ring cell surrounds
 The bare smallest ring (inner box 0.55 um square) is drawn and DRC-checked in Magic by
 `tests/ring.test` only.
 
+## Geometry check
+
+`check/geometry.tcl` judges what extraction cannot see. `make check` runs it in Magic on every
+built cell, and `make signoff` runs it first. It extracts each cell into
+`build/check/geometry/` and reads the devices and their nets from the `.ext` file, and the
+channel, tap, contact and label shapes from the `.mag`. It checks:
+
+- that the A and B gate-area centroids of a mirror or pair coincide within 0.005 um in x and
+  y, where A and B are told apart by their nets (the diode group is a mirror's A);
+- that every row of a mirror or pair ends in a dummy at both ends with its gate on its source
+  or the body;
+- that every MOS and resistor device of a cell with a guard ring sits inside a closed loop of
+  tap, that each side of the loop carries contacts along at least half its length, and that
+  the tap carries its net's port label on metal. Two rings that share an edge are judged as
+  one loop around two regions;
+- the cell's bounding-box area against a naive layout of the same devices, each drawn by the
+  kit's own generator with its own guard ring and placed in one row at minimum spacing
+  (`check/naive.tcl`).
+
+It prints a line per cell and per finding, and exits 1 on any finding, on a cell or `.ext` line
+it cannot read and on a device it cannot classify. Two planted faults of
+`signoff/primitives.toml` prove it: `tests/faults/swapped_unit.patch` draws the pairs A B A B,
+and `tests/faults/ring_side.patch` leaves every ring open at the top. drc and lvs pass on both,
+and the checker catches both.
+
+`reports/geometry.txt` is written by `make check` and committed. Its areas are the `.mag`
+bounding boxes, which leave out the implants that signoff's GDS areas include. From the report
+of commit COMMIT:
+
+| cell | area / naive | cell | area / naive |
+|---|---|---|---|
+| `nfet_min` | 0.374 | `pair_nl_min` | 0.887 |
+| `nfet_nf8_r4` | 0.704 | `pair_nl_in` | 1.008 |
+| `pfet_nf8_r4` | 0.760 | `pair_pl_in` | 1.117 |
+| `mirror_n_min` | 0.679 | `pair_pl_large` | 1.138 |
+| `mirror_n_tail` | 0.947 | `ladder_bias` | 0.851 |
+| `mirror_p_large` | 1.140 | `ladder_large` | 0.811 |
+| `ring_p_pair` | 1.009 | `mim_miller` | 1.325 |
+| `mim_min` | 1.823 | `mim_pair` | 6.722 |
+
+The shared diffusion of the arrays and mirrors beats a row of separately ringed devices. The
+matched pairs pay about 10 % for their dummies and one ring. The MIM arrays are the worst:
+their routing channels keep the capm clearance from every wire, and the naive row leaves out
+their dummy units, so `mim_pair` is 6.7 times its naive area.
+
 ## Characterisation
 
 Each bench holds every cell of its primitive and prints one value per cell, or per group
@@ -252,6 +297,6 @@ of these rows.
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
-primitives sign off, and what remains open is the geometry checker, the sizing script and the
-amplifier with its benches and views. The design review and its follow-up are tracked in
+primitives sign off, and what remains open is the sizing script and the amplifier with its
+benches and views. The design review and its follow-up are tracked in
 `doc/design_review.rst`.
