@@ -229,7 +229,7 @@ and the checker catches both.
 
 `reports/geometry.txt` is written by `make check` and committed. Its areas are the `.mag`
 bounding boxes, which leave out the implants that signoff's GDS areas include. From the report
-of commit COMMIT:
+of commit 22e874b (regenerated unchanged by its clean-clone CI run):
 
 | cell | area / naive | cell | area / naive |
 |---|---|---|---|
