@@ -71,22 +71,10 @@ proc tarsel::pair::check_length {device l} {
 
 proc tarsel::pair::layers_and_rules {plan} {
     variable via_size
-    set device [dict get $plan device]
-    lassign [dict get $tarsel::fet::layers $device] channel diff diffcont
-    set pmos [string match pfet* $device]
-    set c [tarsel::rules::get licon_size]
-    set half [expr {$c / 2.0}]
-    set lie [tarsel::rules::get li_licon_end]
-    set pce [tarsel::rules::get poly_licon_enclosure]
-    set pcend [tarsel::rules::get poly_licon_end]
-    set pcd [tarsel::rules::get [expr {$pmos ? "polycont_pdiff_space" : "polycont_diff_space"}]]
-    set endcap [tarsel::rules::get poly_endcap]
-    set m1e [tarsel::rules::get met1_mcon_enclosure]
-    set m1s [tarsel::rules::get met1_space]
-    set m1half [expr {$half + $m1e}]
-    set vhalf [expr {$via_size / 2.0}]
-    return [tarsel::fet::keep $plan channel diff diffcont pmos c half lie pce pcend pcd endcap \
-        m1e m1s m1half vhalf]
+    set plan [tarsel::fet::gate_contact_rules [tarsel::fet::layers_and_rules $plan]]
+    dict set plan endcap [tarsel::rules::get poly_endcap]
+    dict set plan vhalf [expr {$via_size / 2.0}]
+    return $plan
 }
 
 # Contact columns and gates, the same in every row

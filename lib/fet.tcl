@@ -100,6 +100,15 @@ proc tarsel::fet::layers_and_rules {plan} {
     return [keep $plan channel diff diffcont tap tapcont pmos c half lie m1e m1s m1half]
 }
 
+# Rules of a gate contact beside a row, for the matched primitives
+proc tarsel::fet::gate_contact_rules {plan} {
+    set pmos [dict get $plan pmos]
+    set pce [tarsel::rules::get poly_licon_enclosure]
+    set pcend [tarsel::rules::get poly_licon_end]
+    set pcd [tarsel::rules::get [expr {$pmos ? "polycont_pdiff_space" : "polycont_diff_space"}]]
+    return [keep $plan pce pcend pcd]
+}
+
 # Source and drain contact columns at contacted gate pitch, with the gates between them
 proc tarsel::fet::contact_columns {plan} {
     dict with plan {}

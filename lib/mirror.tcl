@@ -73,19 +73,8 @@ proc tarsel::mirror::arrange {plan} {
 }
 
 proc tarsel::mirror::layers_and_rules {plan} {
-    dict with plan {}
-    lassign [dict get $tarsel::fet::layers $device] channel diff diffcont
-    set pmos [string match pfet* $device]
-    set c [tarsel::rules::get licon_size]
-    set half [expr {$c / 2.0}]
-    set lie [tarsel::rules::get li_licon_end]
-    set m1e [tarsel::rules::get met1_mcon_enclosure]
-    set m1s [tarsel::rules::get met1_space]
-    set m1half [expr {$half + $m1e}]
-    set pce [tarsel::rules::get poly_licon_enclosure]
-    set pcend [tarsel::rules::get poly_licon_end]
-    set pcd [tarsel::rules::get [expr {$pmos ? "polycont_pdiff_space" : "polycont_diff_space"}]]
-    return [tarsel::fet::keep $plan channel diff diffcont pmos c half lie m1e m1s m1half pce pcend pcd]
+    set plan [tarsel::fet::layers_and_rules $plan]
+    return [tarsel::fet::gate_contact_rules $plan]
 }
 
 # Contact columns at the contacted gate pitch. A column is S, or the drain of side A or B;
