@@ -15,7 +15,7 @@ NETLISTS := $(CELLS:%=$(BUILD)/spice/%.spice)
 CHECK_CELLS  ?= $(CELLS)
 CHECK_REPORT ?= reports/geometry.txt
 
-.PHONY: all cells check signoff test clean
+.PHONY: all cells check signoff tables sizing test clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -49,6 +49,14 @@ check: $(LAYOUTS)
 
 signoff: cells check
 	signoff run signoff/primitives.toml
+
+# gm/ID tables of the four 1.8 V flavours at the five corners (committed), and the linamp
+# sizing that reads them
+tables:
+	tclsh sizing/gmid.tcl
+
+sizing:
+	tclsh sizing/linamp.tcl
 
 test:
 	tclsh tests/all.tcl
