@@ -115,7 +115,7 @@ proc gmid::launch {job slot folder} {
 
     set here [pwd]
     cd $folder
-    set code [catch {open |[list ngspice -b sweep.sp 2>@1] r} channel]
+    set code [catch {open |[list ngspice -b sweep.sp < /dev/null 2>@1] r} channel]
     cd $here
     if {$code} {
         error "gmid: cannot start ngspice for $device at $corner: $channel"

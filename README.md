@@ -34,6 +34,9 @@ On a fresh machine, from the repository's root:
     make signoff    # build every layout and netlist from source, then signoff run on every configuration
     make test       # unit tests; the last line is 'N passed, N failed'
 
+`make check` runs the geometry checker alone. `make tables` regenerates the committed gm/ID
+tables (about a minute) and `make sizing` the linamp sizes and prediction (about 40 s).
+
 `.ci/run` installs what the job uses, runs both, and prints the open items.
 
 ## How a cell is built
@@ -294,9 +297,54 @@ Every segment of a ladder is drawn and wired alike, so the wiring and head resis
 in the tap ratios, and the extracted ladders read below 1e-6 %. Device mismatch is not part
 of these rows.
 
+## Sizing
+
+`sizing/gmid.tcl` sweeps VGS at |VDS| = 0.9 V for nfet_01v8, nfet_01v8_lvt, pfet_01v8 and
+pfet_01v8_lvt, at the five corners and at L of the shortest legal length, 0.5, 1 and 2 um.
+Each row of `sizing/tables/DEVICE_CORNER.txt` gives |VGS|, ID/W, gm/ID, gds/ID and Cgg/W from
+the BSIM instance's own operating-point values. At tt and L = 0.5 um, gm/ID = 15 sits at
+3.6 uA/um for nfet_01v8_lvt and 0.23 uA/um for pfet_01v8_lvt. At ff_hot the pfet_01v8_lvt
+already conducts at VGS = 0, so its tables there stop at gm/ID 16.3 (L 0.35) and 19.2 (L 0.5).
+
+`sizing/linamp.tcl` reads the tables and the budget (`sizing/linamp_budget.txt`), picks every
+device of the plan's topology, and writes `blocks/linamp/sizes.tcl`, from which the schematic
+and the layout will take their sizes. It predicts every budget row and planted fault at the
+five corners into `sizing/linamp_prediction.txt`. Transistor figures come from the tables,
+and ngspice gives the output stage's operating point and its open-loop distortion into
+200 ohm, the branch currents over 0.4 V to 1.4 V input, and a 30-sample fixed-seed Monte
+Carlo of the input pairs for the offset.
+
+| device | size (per side) |
+|---|---|
+| input pair, pfet_01v8_lvt | 32 fingers of 10 um, L 0.35 um (320 um) |
+| input pair, nfet_01v8_lvt | 16 fingers of 5 um, L 1 um (80 um) |
+| output pfet, pfet_01v8_lvt | 40 fingers of 6.25 um, L 0.35 um |
+| output nfet, nfet_01v8 | 40 fingers of 1 um, L 0.15 um |
+| Miller arrays | 2 x 2.035 pF, 2 x 2 units of 15.8 um each |
+| bias resistor | 13.07 kOhm, two 12.76 um segments of 0p69 |
+
+Holding 55 deg of phase margin at ff_hot takes 2 x 2.04 pF of Miller capacitance rather than
+the plan's 2 x 1.2 pF, because the UGF moves by 2.1 to 1 over the corners. That costs loop
+gain at the slow corners, and the prediction misses:
+
+| row | limit | predicted |
+|---|---|---|
+| THD at 5 MHz, 1 Vpp | -40 dBc | -39.5 at tt, -36.7 at ss_hot, -34.2 at ss_cold |
+| closed-loop bandwidth at 0.3 V | 40 MHz | 0 at ff_hot, where OUT stops 19.8 mV short of 0.3 V |
+| reference inside the start-up bench's 7.4 uA to 12.6 uA | | 7.01 uA at ss_cold, 13.83 uA at ff_hot |
+| slew rate (stretch row) | 100 V/us | 14.5 to 36.7 V/us |
+
+The supply current is predicted at 1.491 mA at ff_hot against the 1.5 mA limit, the phase
+margin at 55.0 deg or more, the offset sigma at 1.69 mV or less and the area at about
+12,600 um2. The halved output pfet is predicted to fail the bandwidth row only at 0.3 V at
+ff_hot and the THD row at every corner, and the open Miller array to fail phase margin at tt,
+ff_hot and ff_cold only. These are predictions from the sizing script, not simulations of the
+amplifier, which is not drawn yet.
+
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
-primitives sign off, and what remains open is the sizing script and the amplifier with its
-benches and views. The design review and its follow-up are tracked in
+primitives sign off and the amplifier is sized, and what remains open is the amplifier's
+schematic, layout, benches and views. The rows that the sizing prediction already shows out
+of reach say so in their pending reasons. The design review and its follow-up are tracked in
 `doc/design_review.rst`.
