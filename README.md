@@ -325,7 +325,8 @@ Carlo of the input pairs for the offset.
 
 Holding 55 deg of phase margin at ff_hot takes 2 x 2.04 pF of Miller capacitance rather than
 the plan's 2 x 1.2 pF, because the UGF moves by 2.1 to 1 over the corners. That costs loop
-gain at the slow corners, and the prediction misses:
+gain at the slow corners. The prediction committed with cc7bfdd, which `make sizing` on a clean
+clone of that commit regenerated unchanged, misses:
 
 | row | limit | predicted |
 |---|---|---|
