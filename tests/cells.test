@@ -68,6 +68,7 @@ test cells-ring-pair-shared "ring_p_pair: the right ring's open side lies on the
 foreach {case expected} {
     ring_n_beside_p {ring_n_beside_p: part 4 (guard_ring n) leaves out its left side beside part 2 (guard_ring p); only rings of one type can share an edge}
     ring_open_alone {ring_open_alone: part 2 (guard_ring p) leaves out its top side, but no ring lies there to share it}
+    mirror_open_alone {mirror_open_alone: part 1 (mirror p) leaves out its left side, but no ring lies there to share it}
 } {
     test cells-$case "$case is refused and no layout is saved" -body {
         set out [file join [tcltest::temporaryDirectory] $case]

@@ -5,7 +5,7 @@ SKY130 1.8 V devices. One call of a primitive paints the layout into the Magic c
 edited and returns a description of it, with the pin positions that the next level routes to.
 Given a `views` folder, the same call also writes that cell's xschem symbol and schematic. The
 library is being proved on `linamp`, the class-AB linear stage of an envelope-tracking supply
-modulator on a 1.8 V supply. The amplifier is not built yet.
+modulator on a 1.8 V supply. The amplifier is sized but not drawn yet.
 
 ## What it needs
 
