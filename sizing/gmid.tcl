@@ -102,60 +102,84 @@ proc gmid::deck {device corner lengths} {
 
 # Runs
 
-proc gmid::launch {job slot folder} {
-    variable output
-    dict with job {}
-    file mkdir $folder
-    foreach old [glob -nocomplain -directory $folder *] {
-        file delete -force $old
+# ngspice decks, at most 'workers' at a time, each run in its own folder work/NAME. jobs is a
+# list of NAME DECK pairs. A run that ends without an error line or status is handed to
+# {*}$finish NAME FOLDER OUTPUT, whose value is the run's result and whose error is its
+# failure. After a failure no further run starts; the ones under way finish, then it fails.
+proc gmid::run_decks {who jobs work workers finish} {
+    variable runs
+    set runs [dict create who $who finish $finish running 0 free $workers results {} failures {}]
+    while {[llength $jobs] || [dict get $runs running]} {
+        while {[llength $jobs] && [dict get $runs free] && ![llength [dict get $runs failures]]} {
+            set jobs [lassign $jobs name text]
+            launch $name $text [file join $work $name]
+        }
+        if {[llength [dict get $runs failures]] && ![dict get $runs running]} {
+            break
+        }
+        vwait gmid::runs
     }
-    set handle [open [file join $folder sweep.sp] w]
-    puts -nonewline $handle [deck $device $corner $lengths]
+    if {[llength [dict get $runs failures]]} {
+        error "$who: [join [dict get $runs failures] "\n$who: "]"
+    }
+    return [dict get $runs results]
+}
+
+# ngspice reads standard input when it is not a terminal, so every run gets /dev/null
+proc gmid::launch {name text folder} {
+    variable runs
+    variable output
+    file delete -force $folder
+    file mkdir $folder
+    set handle [open [file join $folder run.sp] w]
+    puts -nonewline $handle $text
     close $handle
 
     set here [pwd]
     cd $folder
-    set code [catch {open |[list ngspice -b sweep.sp < /dev/null 2>@1] r} channel]
+    set code [catch {open |[list ngspice -b run.sp < /dev/null 2>@1] r} channel]
     cd $here
     if {$code} {
-        error "gmid: cannot start ngspice for $device at $corner: $channel"
+        error "[dict get $runs who]: cannot start ngspice for $name: $channel"
     }
     fconfigure $channel -blocking 0
-    set output($slot) ""
-    fileevent $channel readable [list gmid::collect $channel $job $slot $folder]
+    set output($name) ""
+    dict incr runs running
+    dict incr runs free -1
+    fileevent $channel readable [list gmid::collect $channel $name $folder]
 }
 
-proc gmid::collect {channel job slot folder} {
-    variable state
+proc gmid::collect {channel name folder} {
+    variable runs
     variable output
-    append output($slot) [read $channel]
+    append output($name) [read $channel]
     if {![eof $channel]} {
         return
     }
     fconfigure $channel -blocking 1
     set status [catch {close $channel}]
-    set name "[dict get $job device] at [dict get $job corner]"
-    if {[catch {finish_run $job $folder $status $output($slot)} rows]} {
-        dict lappend state failures "$name: $rows"
-    } else {
-        dict set state rows [dict get $job device] [dict get $job corner] $rows
-    }
-    dict lappend state free $slot
-    dict incr state running -1
-}
-
-# An ngspice error, a missing sweep file, a missing vector or a short sweep fails the run
-proc gmid::finish_run {job folder status output} {
+    set text $output($name)
+    unset output($name)
     set log [file join $folder ngspice.log]
     set handle [open $log w]
-    puts -nonewline $handle $output
+    puts -nonewline $handle $text
     close $handle
-    if {[regexp -line {^\s*(Error|Fatal|ERROR)\M.*$} $output line]} {
-        error "ngspice: [string trim $line] (see $log)"
+    if {[regexp -line {^\s*(Error|Fatal|ERROR)\M.*$} $text line]} {
+        dict lappend runs failures "$name: ngspice: [string trim $line] (see $log)"
+    } elseif {$status} {
+        dict lappend runs failures "$name: ngspice exited with an error (see $log)"
+    } elseif {[catch {{*}[dict get $runs finish] $name $folder $text} result]} {
+        dict lappend runs failures "$name: $result"
+    } else {
+        dict set runs results $name $result
     }
-    if {$status} {
-        error "ngspice exited with an error (see $log)"
-    }
+    dict incr runs free
+    dict incr runs running -1
+}
+
+# A missing sweep file, a missing vector or a short sweep fails the run
+proc gmid::finish_sweep {jobs name folder output} {
+    set job [dict get $jobs $name]
     set rows {}
     set index 0
     foreach length [dict get $job lengths] {
@@ -164,34 +188,6 @@ proc gmid::finish_run {job folder status output} {
         lappend rows {*}[table_rows $length $sweep]
     }
     return $rows
-}
-
-# Runs every job, at most 'workers' at a time, each in its worker's own folder.
-# After a failure no further run starts; the ones under way finish, then it fails.
-proc gmid::run_jobs {jobs work} {
-    variable workers
-    variable state
-    set state [dict create running 0 failures {} rows {} free {}]
-    for {set slot 1} {$slot <= $workers} {incr slot} {
-        dict lappend state free $slot
-    }
-    while {[llength $jobs] || [dict get $state running]} {
-        while {[llength $jobs] && [llength [dict get $state free]] && ![llength [dict get $state failures]]} {
-            set slot [lindex [dict get $state free] 0]
-            dict set state free [lrange [dict get $state free] 1 end]
-            launch [lindex $jobs 0] $slot [file join $work worker$slot]
-            dict incr state running
-            set jobs [lrange $jobs 1 end]
-        }
-        if {[llength [dict get $state failures]] && ![dict get $state running]} {
-            break
-        }
-        vwait gmid::state
-    }
-    if {[llength [dict get $state failures]]} {
-        error "gmid: [join [dict get $state failures] "\ngmid: "]"
-    }
-    return [dict get $state rows]
 }
 
 # Reading a sweep
@@ -328,7 +324,21 @@ proc gmid::make_tables {folder work {options {}}} {
             lappend jobs [dict create device $device corner $corner lengths $lengths]
         }
     }
-    set results [run_jobs $jobs $work]
+    variable workers
+    set decks {}
+    set named {}
+    foreach job $jobs {
+        set name [dict get $job device]_[dict get $job corner]
+        lappend decks $name [deck [dict get $job device] [dict get $job corner] [dict get $job lengths]]
+        dict set named $name $job
+    }
+    set rows [run_decks gmid $decks $work $workers [list gmid::finish_sweep $named]]
+    set results {}
+    dict for {name job} $named {
+        if {[dict exists $rows $name]} {
+            dict set results [dict get $job device] [dict get $job corner] [dict get $rows $name]
+        }
+    }
     return [write_tables $jobs $results $folder [dict get $options command]]
 }
 

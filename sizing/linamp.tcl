@@ -697,79 +697,14 @@ proc linamp::deck {template corner sizes {fields {}} {mismatch 0}} {
     return [fill [template $template] [concat $map $fields [device_map $sizes]]]
 }
 
-# Runs: at most 'workers' ngspice runs at a time, each in its own folder. ngspice reads
-# standard input when it is not a terminal, so every run gets /dev/null.
-
+# Runs: gmid's runner, each deck in its own folder, which the readers below use afterwards
 proc linamp::run_decks {jobs work} {
     variable workers
-    variable state
-    set state [dict create running 0 free {} results {} failures {}]
-    for {set slot 1} {$slot <= $workers} {incr slot} {
-        dict lappend state free $slot
-    }
-    while {[llength $jobs] || [dict get $state running]} {
-        while {[llength $jobs] && [llength [dict get $state free]] && ![llength [dict get $state failures]]} {
-            set jobs [lassign $jobs name text]
-            set slot [lindex [dict get $state free] 0]
-            dict set state free [lrange [dict get $state free] 1 end]
-            start_run $name $text [file join $work $name]
-            dict incr state running
-        }
-        if {[llength [dict get $state failures]] && ![dict get $state running]} {
-            break
-        }
-        vwait linamp::state
-    }
-    if {[llength [dict get $state failures]]} {
-        error "linamp: [join [dict get $state failures] "\nlinamp: "]"
-    }
-    return [dict get $state results]
+    return [gmid::run_decks linamp $jobs $work $workers linamp::finish_run]
 }
 
-proc linamp::start_run {name text folder} {
-    variable state
-    file delete -force $folder
-    file mkdir $folder
-    set handle [open [file join $folder run.sp] w]
-    puts -nonewline $handle $text
-    close $handle
-    set here [pwd]
-    cd $folder
-    set code [catch {open |[list ngspice -b run.sp </dev/null 2>@1] r} channel]
-    cd $here
-    if {$code} {
-        error "linamp: cannot start ngspice for $name: $channel"
-    }
-    fconfigure $channel -blocking 0
-    variable outputs
-    set outputs($name) ""
-    fileevent $channel readable [list linamp::collect $channel $name $folder]
-}
-
-proc linamp::collect {channel name folder} {
-    variable state
-    variable outputs
-    append outputs($name) [read $channel]
-    if {![eof $channel]} {
-        return
-    }
-    fconfigure $channel -blocking 1
-    set status [catch {close $channel}]
-    set output $outputs($name)
-    unset outputs($name)
-    set log [file join $folder ngspice.log]
-    set handle [open $log w]
-    puts -nonewline $handle $output
-    close $handle
-    if {[regexp -line {^\s*(Error|Fatal|ERROR)\M.*$} $output line]} {
-        dict lappend state failures "$name: ngspice: [string trim $line] (see $log)"
-    } elseif {$status} {
-        dict lappend state failures "$name: ngspice exited with an error (see $log)"
-    } else {
-        dict set state results $name [list output $output folder $folder]
-    }
-    dict lappend state free 1
-    dict incr state running -1
+proc linamp::finish_run {name folder output} {
+    return [list output $output folder $folder]
 }
 
 # Every 'name = value' line of a run; each expected name must appear exactly once

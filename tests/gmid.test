@@ -132,7 +132,7 @@ test gmid-failed-run "a run that ngspice refuses fails the command, and no table
     set handle [open [file join $folder nfet_01v8_lvt_tt.txt]]
     set kept [string trim [read $handle]]
     close $handle
-    list [string match "gmid: pfet_01v8_lvt at tt: ngspice: Error *" $message] \
+    list [string match "gmid: pfet_01v8_lvt_tt: ngspice: Error *" $message] \
         [lsort [glob -tails -directory $folder *]] $kept
 } -result {1 nfet_01v8_lvt_tt.txt {# kept}}
 
