@@ -284,9 +284,9 @@ extracted netlist takes it to 0.2 uV. The extraction joins the two sides of the 
 dummy into one node, which gives the A finger beside it a second contact path that the
 left-hand end does not have.
 
-`tests/crosscheck.test` checks both benches against a second calculation on the schematic
-netlists at tt. Every mirror's ratio error is below 1e-10 % there. With the A load 1 % high,
-`pair_nl_in` reads -604.7 uV against -dR/R x I/gm = -607.5 uV, and `pair_pl_in` reads
+`tests/crosscheck.test` checks the benches against a second calculation on the schematic
+netlists at tt. The figures here are those it printed in the clean-clone CI run of e3ffcd2.
+Every mirror's ratio error is below 1e-10 % there. With the A load 1 % high, `pair_nl_in` reads -604.7 uV against -dR/R x I/gm = -607.5 uV, and `pair_pl_in` reads
 +1146.0 uV against +1152.6 uV, where I and gm come from a separate open-loop run. With the
 first segment of `ladder_bias` at half length, the bench reads 12.9130 % and the divider of
 the kit resistances (3351.6 ohm and 3 x 6177.4 ohm, each from its own run) gives 12.9130 %.
