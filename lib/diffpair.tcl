@@ -292,7 +292,7 @@ proc tarsel::pair::gate_strips {plan} {
         set xs [lmap entry $entries {lindex $entry 2}]
         set y0 [tcl::mathfunc::min {*}[lmap entry $entries {lindex $entry 3}]]
         set y1 [tcl::mathfunc::max {*}[lmap entry $entries {lindex $entry 4}]]
-        set mid [expr {($y0 + $y1) / 2.0}]
+        set mid [tarsel::rules::snap [expr {($y0 + $y1) / 2.0}]]
         if {$label eq "A"} {
             lassign $left_pad px0 px1
             lappend shapes [list li [expr {$px0 + $m1e}] $y0 [expr {[tcl::mathfunc::max {*}$xs] + $half + $lie}] $y1]

@@ -21,10 +21,21 @@ proc tarsel::draw::begin {origin} {
     set tarsel::draw::origin $origin
 }
 
+# Stop on an edge between grid points. Magic would round it, and two edges that are meant to
+# keep a rule's distance can round apart (licon.8a, via.5a and mcon.1 were seen that way).
+proc tarsel::draw::on_grid {layer values} {
+    foreach value $values {
+        if {![tarsel::rules::on_grid $value]} {
+            error "tarsel: $layer edge at $value um is off the 0.005 um grid"
+        }
+    }
+}
+
 # Paint one rectangle, given in the primitive's own coordinates
 proc tarsel::draw::rect {layer x0 y0 x1 y1} {
     variable origin
     variable extent
+    on_grid $layer [list $x0 $y0 $x1 $y1]
     lassign $origin ox oy
     if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
     if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
@@ -38,6 +49,7 @@ proc tarsel::draw::rect {layer x0 y0 x1 y1} {
 # Label a port on metal. A second label with a port name that already exists joins that port.
 proc tarsel::draw::pin {name layer x0 y0 x1 y1} {
     variable origin
+    on_grid $layer [list $x0 $y0 $x1 $y1]
     lassign $origin ox oy
     box values [um [expr {$ox + $x0}]] [um [expr {$oy + $y0}]] [um [expr {$ox + $x1}]] [um [expr {$oy + $y1}]]
     label $name FreeSans 0.1um 0 0 0 c $layer

@@ -10,6 +10,7 @@ namespace eval tarsel::fet {
     }
     variable max_w 10.0
     variable max_l 20.0
+    variable tie_edges {{S B} {D B} {G D} {G S}}
 }
 
 proc tarsel::fet::devices {} {
@@ -43,6 +44,7 @@ proc tarsel::fet::spec {} {
 proc tarsel::fet_array {{given {}}} {
     set plan [tarsel::params::resolve fet_array [tarsel::fet::spec] $given]
     tarsel::fet::check_length [dict get $plan device] [dict get $plan l]
+    tarsel::fet::check_ties [dict get $plan nets]
     set views [dict get $plan views]
     if {$views ne ""} {
         tarsel::views::ready fet_array $views
@@ -59,6 +61,7 @@ proc tarsel::fet_array {{given {}}} {
     tarsel::fet::paint_taps $plan
     tarsel::fet::paint_metal $plan
     tarsel::fet::paint_pads $plan
+    tarsel::fet::paint_ties $plan
     set plan [tarsel::fet::paint_well $plan]
     tarsel::fet::label_pins $plan
     set description [tarsel::fet::describe $plan]
@@ -82,6 +85,37 @@ proc tarsel::fet::check_length {device l} {
     set low [min_l $device]
     if {$l < $low - 1e-9} {
         error "fet_array: l = $l is out of range; legal range for $device is $low to $max_l um"
+    }
+}
+
+# Terminals on one net are joined on met1 along the edge between their pins: S and B at the
+# bottom right, D and B up the right side, G and D up the left side, G and S down it. S and D
+# alone, or G and B alone, have no such edge, because it would cross another terminal's metal.
+proc tarsel::fet::check_ties {nets} {
+    variable tie_edges
+    set terminals {}
+    dict for {terminal net} $nets {
+        dict lappend terminals $net $terminal
+    }
+    dict for {net group} $terminals {
+        if {[llength $group] < 2} {
+            continue
+        }
+        set reached [lrange $group 0 0]
+        set grown 1
+        while {$grown} {
+            set grown 0
+            foreach edge $tie_edges {
+                lassign $edge a b
+                if {$a in $group && $b in $group && ($a in $reached) != ($b in $reached)} {
+                    lappend reached [expr {$a in $reached ? $b : $a}]
+                    set grown 1
+                }
+            }
+        }
+        if {[llength $reached] < [llength $group]} {
+            error "fet_array: nets put [join [lsort $group] { and }] on $net, which the array cannot join on met1 (it joins S with B, D with B, G with D and G with S); join them outside the array"
+        }
     }
 }
 
@@ -247,11 +281,14 @@ proc tarsel::fet::paint_gate_bars {plan} {
     set pcend [tarsel::rules::get poly_licon_end]
     set pc_x0 [lindex $gates 0 0]
     set pc_x1 [lindex $gates end 1]
-    # A single gate shorter than a contact still gets a whole contact, centred on it
+    # A single gate shorter than a contact still gets a whole contact over it. Centred on a
+    # gate of an odd number of grid steps, its edges would fall between grid points, and Magic
+    # would round the contact and its poly apart (licon.8a at l 0.165), so it is snapped onto
+    # the grid half a step off centre.
     if {$pc_x1 - $pc_x0 < $c} {
         set middle [expr {($pc_x0 + $pc_x1) / 2.0}]
-        set pc_x0 [expr {$middle - $half}]
-        set pc_x1 [expr {$middle + $half}]
+        set pc_x0 [tarsel::rules::snap [expr {$middle - $half}]]
+        set pc_x1 [expr {$pc_x0 + $c}]
     }
     foreach bar $bars {
         lassign $bar b0 p0 p1 b1
@@ -304,6 +341,37 @@ proc tarsel::fet::paint_pads {plan} {
     tarsel::draw::rect mcon $bstrap_x0 [expr {$bmid - $half}] $bstrap_x1 [expr {$bmid + $half}]
     tarsel::draw::rect metal1 {*}$gpad
     tarsel::draw::rect metal1 {*}$bpad
+}
+
+# met1 ties between pins that share a net
+proc tarsel::fet::paint_ties {plan} {
+    variable tie_edges
+    dict with plan {}
+    foreach edge $tie_edges {
+        lassign $edge a b
+        if {[dict get $nets $a] ne [dict get $nets $b]} {
+            continue
+        }
+        switch -- $a$b {
+            SB {
+                set low [expr {max([lindex $sbus 1], [lindex $bpad 1])}]
+                set high [expr {min([lindex $sbus 3], [lindex $bpad 3])}]
+                tarsel::draw::rect metal1 [lindex $sbus 2] $low [lindex $bpad 0] $high
+            }
+            DB {
+                tarsel::draw::rect metal1 [lindex $bpad 0] [lindex $bpad 1] [lindex $bpad 2] [lindex $dbus 3]
+                tarsel::draw::rect metal1 [lindex $dbus 0] [lindex $dbus 1] [lindex $bpad 2] [lindex $dbus 3]
+            }
+            GD {
+                tarsel::draw::rect metal1 [lindex $gpad 0] [lindex $gpad 1] [lindex $gpad 2] [lindex $dbus 3]
+                tarsel::draw::rect metal1 [lindex $gpad 0] [lindex $dbus 1] [lindex $dbus 2] [lindex $dbus 3]
+            }
+            GS {
+                tarsel::draw::rect metal1 [lindex $gpad 0] [lindex $sbus 1] [lindex $gpad 2] [lindex $gpad 3]
+                tarsel::draw::rect metal1 [lindex $gpad 0] [lindex $sbus 1] [lindex $sbus 2] [lindex $sbus 3]
+            }
+        }
+    }
 }
 
 # Nwell around a pfet array, and the core and bounding boxes

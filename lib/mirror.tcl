@@ -143,9 +143,8 @@ proc tarsel::mirror::dummy_ties {plan} {
             set px0 [expr {$gx0 + $pce}]
             set px1 [expr {$gx1 - $pce}]
         } else {
-            set middle [expr {($gx0 + $gx1) / 2.0}]
-            set px0 [expr {$middle - $half}]
-            set px1 [expr {$middle + $half}]
+            set px0 [tarsel::rules::snap [expr {($gx0 + $gx1) / 2.0 - $half}]]
+            set px1 [expr {$px0 + $c}]
         }
         set poly [list [expr {min($gx0, $px0 - $pce)}] [expr {$pc_y0 - $pcend}] \
             [expr {max($gx1, $px1 + $pce)}] [expr {$pc_y1 + $pcend}]]
@@ -177,7 +176,8 @@ proc tarsel::mirror::buses {plan} {
         [expr {[lindex $drains end] + $m1half}] [expr {$obus_y0 + 2 * $m1half}]]
 
     set vhalf [expr {$via_size / 2.0}]
-    set middle [expr {$w / 2.0}]
+    # On the grid, so that an odd-step w does not round the via and its pads apart
+    set middle [tarsel::rules::snap [expr {$w / 2.0}]]
     set vias {}
     foreach role $roles x $columns {
         if {$role eq "A"} {

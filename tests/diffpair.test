@@ -158,6 +158,22 @@ foreach cell $pair_test::cells {
 
 # Magic DRC
 
+# In two pfet rows the A gate pad sits half way across the middle channel, which is an odd
+# number of grid steps high
+foreach device {pfet_01v8 pfet_01v8_lvt} {
+    test pair-drc-two-rows-$device "$device in two rows is clean at widths whose pad centre fell between grid points" -body {
+        set failing {}
+        foreach w {0.64 0.66 0.765 0.87 1.035 1.285 1.91} {
+            pair_test::draw device $device w $w l [tarsel::fet::min_l $device] units 4 rows 2
+            lassign [drc_errors] count why
+            if {$count} {
+                lappend failing $w $why
+            }
+        }
+        set failing
+    } -result {}
+}
+
 foreach cell {pair_nl_min pair_pl_in} {
     test pair-drc-$cell "$cell is clean in Magic's full DRC" -body {
         fresh_cell

@@ -78,6 +78,70 @@ test fet-not-a-dict "a parameter list that is not a dict is refused" -body {
     refusal {tarsel::fet_array {device}}
 } -result {fet_array: parameters must be a dict of name value pairs, got 'device'}
 
+# Gate contact over one gate shorter than the contact
+foreach {label w rows} {narrow 0.42 1 wide 1 1 six_rows 1.085 6} {
+    test fet-gate-contact-$label "pfet_01v8 w $w, one finger, $rows rows: Magic DRC is clean at each l from 0.15 to 0.25 um" -body {
+        set failing {}
+        for {set step 30} {$step <= 50} {incr step} {
+            set l [format %.3f [expr {$step * 0.005}]]
+            fresh_cell
+            tarsel::fet_array [list device pfet_01v8 w $w l $l nf 1 rows $rows]
+            lassign [drc_errors] count why
+            if {$count} {
+                lappend failing $l $why
+            }
+        }
+        set failing
+    } -result {}
+}
+
+# Names of the extracted nodes of the current cell, with how often each appears; a net
+# drawn in two pieces appears twice, and an unlabelled piece under a made-up name
+proc extracted_nodes {folder} {
+    set here [pwd]
+    file mkdir $folder
+    cd $folder
+    set cell [cellname list self]
+    save $cell
+    extract all
+    cd $here
+    set handle [open [file join $folder $cell.ext]]
+    set counts {}
+    foreach line [split [read $handle] \n] {
+        if {[regexp {^(node|substrate) "([^"]+)"} $line -> kind name] && $name ne "VSUBS"} {
+            dict incr counts $name
+        }
+    }
+    close $handle
+    return [lsort -stride 2 $counts]
+}
+
+# Terminals on one net are tied in the layout
+foreach {label device nets nf rows expected} {
+    source-body-n   nfet_01v8     {S VSS B VSS}                 2 1 {D 1 G 1 VSS 1}
+    source-body-odd nfet_01v8     {S VSS B VSS}                 3 2 {D 1 G 1 VSS 1}
+    diode-p         pfet_01v8_lvt {G X D X S VDD B VDD}         4 3 {VDD 1 X 1}
+    drain-body      nfet_01v8     {D X B X}                     1 1 {G 1 S 1 X 1}
+    gate-source     pfet_01v8     {G X S X}                     3 1 {B 1 D 1 X 1}
+    all-one         nfet_01v8_lvt {G X D X S X B X}             2 2 {X 1}
+} {
+    test fet-tie-$label "nets $nets: each net is one node and Magic DRC is clean" -body {
+        fresh_cell
+        tarsel::fet_array [list device $device w 0.5 l [tarsel::fet::min_l $device] nf $nf rows $rows nets $nets]
+        list [extracted_nodes [file join [tcltest::temporaryDirectory] tie_$label]] [drc_errors]
+    } -result [list $expected {0 {}}]
+}
+
+foreach {label nets joined} {
+    source-drain {S X D X} {D and S}
+    gate-body    {G X B X} {B and G}
+} {
+    test fet-tie-refused-$label "nets $nets has no tie on met1 and is refused before drawing" -body {
+        fresh_cell
+        list [refusal {tarsel::fet_array [list nets $nets]}] [painted]
+    } -result [list "fet_array: nets put $joined on X, which the array cannot join on met1 (it joins S with B, D with B, G with D and G with S); join them outside the array" 0]
+}
+
 # Bounding box of the smallest arrays, worked out from the rule values. Across: the contacted
 # gate pitch, and on each side half a contact column, its met1 enclosure, met1 spacing to the
 # gate or body pad, and that pad (li strap of one licon with met1 enclosure on both sides).

@@ -139,6 +139,27 @@ test mirror-drc-tied-source "a source renamed onto the body net joins the ring a
     list [dict get $description ports] {*}[drc_errors]
 } -result {{REF OUT VDD} 0 {}}
 
+# Odd-step sizes: a single dummy narrower than its tie contact, and the REF vias at w / 2
+foreach {device w} {nfet_01v8 0.425 nfet_01v8_lvt 0.445 pfet_01v8 0.435} {
+    test mirror-drc-odd-$device "$device w $w, one dummy: Magic DRC is clean at each odd-step l from 0.155 to 0.265 um" -body {
+        set failing {}
+        for {set step 31} {$step <= 53} {incr step 2} {
+            set l [format %.3f [expr {$step * 0.005}]]
+            mirror device $device w $w l $l
+            lassign [drc_errors] count why
+            if {$count} {
+                lappend failing $l $why
+            }
+        }
+        set failing
+    } -result {}
+}
+
+test mirror-drc-odd-lvt-pfet "pfet_01v8_lvt w 0.435 l 0.35, REF vias at an odd-step w / 2, is clean" -body {
+    mirror device pfet_01v8_lvt w 0.435 l 0.35
+    drc_errors
+} -result {0 {}}
+
 test mirror-drc-largest-row "a 64-place row at the longest gate and widest finger is clean" -body {
     mirror device pfet_01v8 w 10 l 20 ratio 14 units 4 dummies 2
     drc_errors
