@@ -45,7 +45,7 @@ check: $(LAYOUTS)
 	cd $(BUILD)/check/run && CHECK_CELLS="$(CHECK_CELLS)" CHECK_BUILD=$(abspath $(BUILD)) \
 	  CHECK_REPORT=$(abspath $(CHECK_REPORT)) CHECK_COMMAND="make check" \
 	  magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath check/geometry.tcl) </dev/null >magic.log 2>&1; \
-	  status=$$?; grep -E '^(geometry|FINDING|CELL) ' magic.log; exit $$status
+	  status=$$?; grep -E '^(geometry:|FINDING|CELL) ' magic.log; exit $$status
 
 signoff: cells check
 	signoff run signoff/primitives.toml

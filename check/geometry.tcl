@@ -42,6 +42,7 @@ namespace eval geometry {
         timestamp version tech style scale resistclasses parameters port node substrate
         cap equiv attr killnode merge device
     }
+
 }
 
 # True when Magic was started on this file, false when a test sources it
@@ -942,25 +943,47 @@ proc geometry::ring_expected {path} {
     return 0
 }
 
-# Bounding box of all paint in um2
-proc geometry::paint_area {mag unit} {
-    set box {}
-    dict for {layer rects} [dict get $mag rects] {
-        foreach rect $rects {
-            lassign $rect x0 y0 x1 y1
-            if {$box eq ""} {
-                set box $rect
-                continue
-            }
-            lassign $box a0 b0 a1 b1
-            set box [list [expr {min($a0, $x0)}] [expr {min($b0, $y0)}] [expr {max($a1, $x1)}] [expr {max($b1, $y1)}]]
-        }
+# GDS of the current cell. An old file is deleted first, so that a failed write cannot leave
+# a stale layout to be measured. The cell is not expanded as in signoff's script: on an
+# expanded naive row, naive_empty's select misses the instances and the next row keeps them.
+# A flat cell writes the same either way.
+proc geometry::gds_write {cell path} {
+    if {[cellname list self] ne $cell} {
+        error "the current cell is [cellname list self], not $cell"
     }
-    if {$box eq ""} {
-        error "the layout holds no paint"
+    file mkdir [file dirname $path]
+    file delete $path
+    gds write $path
+    if {![file isfile $path] || [file size $path] == 0} {
+        error "Magic wrote no GDS to $path"
     }
+    return $path
+}
+
+# Box in um of a cell in a GDS file, as gds_box.py measures it with KLayout
+proc geometry::gds_bbox {path cell} {
+    variable here
+    set python [setting PYTHON_EXE python3]
+    # A finding is one line, so only the last line of a failure is kept: the script's own
+    # message, or the error at the end of a Python traceback
+    if {[catch {exec $python [file join $here gds_box.py] --cell $cell $path} output]} {
+        error [lindex [split [string trim $output] \n] end]
+    }
+    set number {-?\d+(\.\d+)?(e[-+]?\d+)?}
+    set shown [string map {\n " / "} $output]
+    if {![regexp "^$number $number $number $number\$" $output]} {
+        error "gds_box.py gave '$shown' for $path, not four numbers"
+    }
+    lassign $output x0 y0 x1 y1
+    if {$x0 >= $x1 || $y0 >= $y1} {
+        error "gds_box.py gave '$shown' for $path, not a box"
+    }
+    return $output
+}
+
+proc geometry::box_area {box} {
     lassign $box x0 y0 x1 y1
-    return [expr {($x1 - $x0) * $unit * ($y1 - $y0) * $unit}]
+    return [expr {($x1 - $x0) * ($y1 - $y0)}]
 }
 
 proc geometry::size {value} {
@@ -1030,6 +1053,12 @@ proc geometry::extract_cell {name path scratch} {
     return $ext
 }
 
+# GDS area of the loaded cell in um2
+proc geometry::cell_area {name scratch} {
+    set path [gds_write $name [file join $scratch $name.gds]]
+    return [box_area [gds_bbox $path $name]]
+}
+
 # Every check of one cell: {name findings checked area naive}
 proc geometry::check_cell {name build scratch} {
     set result [dict create name $name findings {} checked {} area "" naive ""]
@@ -1038,7 +1067,7 @@ proc geometry::check_cell {name build scratch} {
         ext     {read_ext [extract_cell $name $mag_path $scratch]} {cannot be read}
         mag     {read_mag $mag_path [dict get $ext unit]}          {cannot be read}
         devices {devices $ext $mag}                                {devices cannot be placed}
-        area    {paint_area $mag [dict get $ext unit]}             {area cannot be measured}
+        area    {cell_area $name $scratch}                         {area cannot be measured}
     } {
         if {[catch $script value]} {
             dict lappend result findings "$what: $value"
@@ -1077,7 +1106,7 @@ proc geometry::check_cell {name build scratch} {
         }
     }
 
-    if {[catch {geometry::naive_area [naive_devices $devices]} naive]} {
+    if {[catch {geometry::naive_area [naive_devices $devices] $scratch} naive]} {
         dict lappend result findings "naive area failed: $naive"
     } elseif {![string is double -strict $naive] || $naive <= 0} {
         dict lappend result findings "naive area '$naive' is not a positive area"
@@ -1128,6 +1157,7 @@ proc geometry::write_report {path results command} {
     file mkdir [file dirname $path]
     set handle [open $path w]
     puts $handle "# Written by check/geometry.tcl, run as: $command"
+    puts $handle "# Areas in um2 are bounding boxes of the GDS that Magic writes, implants included, for the cell and for its naive row"
     foreach result $results {
         puts $handle [report_line $result]
     }

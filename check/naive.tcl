@@ -40,19 +40,35 @@ namespace eval geometry {
     variable naive_prefix naive_scratch
 }
 
-# Bounding-box area in um2 of the naive row of these devices
-proc geometry::naive_area {devices} {
+# Area in um2 of the naive row of these devices
+proc geometry::naive_area {devices {folder ""}} {
+    return [box_area [naive_box $devices $folder]]
+}
+
+# Bounding box in um of the GDS that Magic writes from the naive row, into folder (by default
+# the current one). The caller's cell is current again afterwards, whatever happened.
+# gds_write and gds_bbox are the checker's own, from geometry.tcl, which sources this file.
+proc geometry::naive_box {devices {folder ""}} {
+    if {$folder eq ""} {
+        set folder [pwd]
+    }
     set saved [naive_save_state]
-    set status [catch {naive_row $devices} row options]
+    set status [catch {
+        set row [naive_row $devices]
+        set cell [dict get $row cell]
+        naive_load $cell
+        gds_bbox [naive_quietly [list gds_write $cell [file join $folder $cell.gds]]] $cell
+    } box options]
     naive_clear
     naive_restore_state $saved
     if {$status} {
-        return -options $options $row
+        return -options $options $box
     }
-    return [dict get $row area]
+    return $box
 }
 
-# Draw the row into the scratch cell and leave it loaded: cell, area, units and their x positions
+# Draw the row into the scratch cell and leave it loaded: cell, units, their x positions and
+# the row's bounding box in internal units
 proc geometry::naive_row {devices} {
     variable naive_prefix
     set units [naive_units $devices]
@@ -69,12 +85,7 @@ proc geometry::naive_row {devices} {
     set positions [naive_positions $units $measures]
     set cells [lmap unit $units {dict get $children $unit}]
     set bbox [naive_place $naive_prefix $cells $positions]
-
-    lassign $bbox x0 y0 x1 y1
-    set nm [naive_nm]
-    set area [expr {($x1 - $x0) * ($y1 - $y0) * $nm * $nm / 1e6}]
-    return [dict create cell $naive_prefix area $area units $units cells $cells \
-        positions $positions bbox $bbox]
+    return [dict create cell $naive_prefix units $units cells $cells positions $positions bbox $bbox]
 }
 
 # Check every device and expand it into drawn units, in row order
@@ -300,9 +311,9 @@ proc geometry::naive_nm {} {
     return [expr {round([cif scale out] * 1000.0)}]
 }
 
-# The kit's generators print diagnostics on stdout and their checks print warnings. They would
-# break the checker's one line per finding, so puts is silenced while one runs; a size the
-# check changes is reported by naive_parameters instead.
+# The kit's generators and Magic's GDS writer print on stdout, and the kit's checks print
+# warnings. They would break the checker's one line per finding, so puts is silenced while one
+# runs; a size the check changes is reported by naive_parameters instead.
 proc geometry::naive_quietly {command} {
     rename ::puts ::geometry::naive_puts
     proc ::puts {args} {}

@@ -1,4 +1,5 @@
-# Geometry checker: centroids, end dummies, rings, area report, unreadable input, real cells
+# Geometry checker: centroids, end dummies, rings, area report, GDS areas, unreadable input,
+# real cells and signoff's area figure
 
 source [file join $env(TARSEL_ROOT) tests common.tcl]
 source [file join $root check geometry.tcl]
@@ -145,11 +146,11 @@ test geometry-report-failed-naive "a cell whose naive area failed keeps its line
     set lines [split [string trim [read $handle]] \n]
     close $handle
     set lines
-} -result {{# Written by check/geometry.tcl, run as: made-up command} {narrow 12.000 10.000 1.200} {broken 5.000 error error} {worst ratio: narrow 1.200}}
+} -result {{# Written by check/geometry.tcl, run as: made-up command} {# Areas in um2 are bounding boxes of the GDS that Magic writes, implants included, for the cell and for its naive row} {narrow 12.000 10.000 1.200} {broken 5.000 error error} {worst ratio: narrow 1.200}}
 
 test geometry-naive-error "a naive_area error is a finding of the cell" -body {
     rename geometry::naive_area geometry::naive_area_kept
-    proc geometry::naive_area {devices} {
+    proc geometry::naive_area {devices {folder ""}} {
         error "made-up failure"
     }
     try {
@@ -159,7 +160,155 @@ test geometry-naive-error "a naive_area error is a finding of the cell" -body {
         rename geometry::naive_area_kept geometry::naive_area
     }
     list [dict get $outcome findings] [geometry::report_line $outcome]
-} -result {{{naive area failed: made-up failure}} {nfet_min 1.988 error error}}
+} -result {{{naive area failed: made-up failure}} {nfet_min 2.023 error error}}
+
+# GDS areas
+
+# Draw a cell of this name and write its GDS into the scratch folder
+proc hand_gds {name script} {
+    global scratch
+    load $name -force
+    tarsel::draw::new_cell
+    tarsel::draw::begin {0 0}
+    uplevel 1 $script
+    return [geometry::gds_write $name [file join $scratch $name.gds]]
+}
+
+proc box_um {box} {
+    return [lmap value $box {format %.3f $value}]
+}
+
+# Layer/datatype pairs of a GDS file, as KLayout reads them
+proc gds_layers {path} {
+    set python [geometry::setting PYTHON_EXE python3]
+    set read {import sys, klayout.db as db; layout = db.Layout(); layout.read(sys.argv[1]); print(*sorted(f"{info.layer}/{info.datatype}" for info in layout.layer_infos()))}
+    return [exec $python -c $read $path]
+}
+
+# One p tap 1 x 0.5 um at (0.5, 0.25), a metal1 port label at x 2 to 2.5 um with no metal under
+# it, and a plain psd label at (3, 0.5). The kit's GDS style grows PSDM 125 nm past a p tap
+# ('bloat-or allpactivetap * 125' on a nanometre scalefactor) and writes no pwell, so the box
+# is the tap grown by 0.125 um: (0.375, 0.125)-(1.625, 0.875), 1.25 x 0.75 = 0.9375 um2. The
+# pin box 68/16 and the texts 68/5 and 65/5 lie beyond it and must not count.
+set hand_tap [hand_gds hand_tap {
+    tarsel::draw::rect psd 0.5 0.25 1.5 0.75
+    tarsel::draw::pin A metal1 2 0.25 2.5 0.75
+    # The dash keeps the label on psd; without it Magic moves a label off its paint to space
+    box values 3um 0.5um 3um 0.5um
+    label T FreeSans 0.1um 0 0 0 c -psd
+}]
+set pin_only [hand_gds pin_only {
+    tarsel::draw::pin A metal1 2 0.25 2.5 0.75
+}]
+
+test geometry-gds-hand-tap "a lone p tap measures as its psdm, without the pin and the texts" -body {
+    set box [geometry::gds_bbox $hand_tap hand_tap]
+    list [box_um $box] [format %.4f [geometry::box_area $box]] [gds_layers $hand_tap]
+} -result {{0.375 0.125 1.625 0.875} 0.9375 {65/44 65/5 68/16 68/5 94/20}}
+
+test geometry-gds-default-python "an empty PYTHON_EXE runs the script under python3" -body {
+    set kept [array get env PYTHON_EXE]
+    set env(PYTHON_EXE) ""
+    try {
+        box_um [geometry::gds_bbox $hand_tap hand_tap]
+    } finally {
+        unset env(PYTHON_EXE)
+        array set env $kept
+    }
+} -result {0.375 0.125 1.625 0.875}
+
+# A Magic layout under a .gds name, and the first 100 bytes of a real GDS
+set magic_layout [file join [tcltest::temporaryDirectory] magic_layout.gds]
+file copy -force [file join $built mag nfet_min.mag] $magic_layout
+set handle [open $hand_tap rb]
+set cut [file join [tcltest::temporaryDirectory] cut.gds]
+set out [open $cut wb]
+puts -nonewline $out [read $handle 100]
+close $out
+close $handle
+
+foreach {label path cell expected} [list \
+    missing [file join [tcltest::temporaryDirectory] missing.gds] hand_tap \
+        {gds_box: */missing.gds does not exist} \
+    garbled [file join $cases garbled.gds] hand_tap \
+        {gds_box: */garbled.gds is not a GDS stream} \
+    magic-layout $magic_layout nfet_min \
+        {gds_box: */magic_layout.gds is not a GDS stream} \
+    cut $cut hand_tap \
+        {gds_box: */cut.gds cannot be read: *} \
+    no-cell $hand_tap nfet_min \
+        {gds_box: */hand_tap.gds holds no cell nfet_min; its top cells are hand_tap} \
+    pin-only $pin_only pin_only \
+        {gds_box: */pin_only.gds: cell pin_only holds no shapes} \
+] {
+    test geometry-gds-refused-$label "a $label GDS gives no box, and the script says why" -body {
+        refusal {geometry::gds_bbox $path $cell}
+    } -match glob -result $expected
+}
+
+# gds_bbox under a stand-in interpreter that prints what it is told, whatever it is asked
+proc stub_bbox {out {err ""} {status 0}} {
+    global env hand_tap
+    set stub [file join [tcltest::temporaryDirectory] stub_python]
+    set handle [open $stub w]
+    puts $handle "#!/bin/sh"
+    puts $handle {printf '%s\n' "$STUB_OUT"}
+    puts $handle {[ -z "$STUB_ERR" ] || printf '%s\n' "$STUB_ERR" >&2}
+    puts $handle {exit "$STUB_STATUS"}
+    close $handle
+    file attributes $stub -permissions 0755
+
+    set kept [array get env PYTHON_EXE]
+    array set env [list PYTHON_EXE $stub STUB_OUT $out STUB_ERR $err STUB_STATUS $status]
+    try {
+        if {[catch {geometry::gds_bbox $hand_tap hand_tap} box]} {
+            return "error: $box"
+        }
+        return $box
+    } finally {
+        unset env(PYTHON_EXE) env(STUB_OUT) env(STUB_ERR) env(STUB_STATUS)
+        array set env $kept
+    }
+}
+
+test geometry-gds-line-good "a line of four numbers is the box" -body {
+    stub_bbox "-0.095 1e-05 2.2 0.495"
+} -result {-0.095 1e-05 2.2 0.495}
+
+foreach {label line reason} {
+    three     {0 0 1}              {not four numbers}
+    five      {0 0 1 1 1}          {not four numbers}
+    word      {0 0 1 one}          {not four numbers}
+    nan       {0 0 1 nan}          {not four numbers}
+    hex       {0 0 1 0x10}         {not four numbers}
+    padded    { 0 0 1 1}           {not four numbers}
+    empty     {}                   {not four numbers}
+    two-lines "0 0 1 1\n0 0 1 1"   {not four numbers}
+    reversed  {1 0 0 1}            {not a box}
+    flat      {0 1 1 1}            {not a box}
+} {
+    test geometry-gds-line-$label "a garbled script line ($label) is an error" -body {
+        stub_bbox $line
+    } -match glob -result "error: gds_box.py gave '[string map {\n " / "} $line]' for */hand_tap.gds, $reason"
+}
+
+test geometry-gds-traceback "a failing interpreter gives the last line of its traceback" -body {
+    stub_bbox "" "Traceback (most recent call last):\n  File \"gds_box.py\", line 7, in <module>\nModuleNotFoundError: No module named 'klayout'" 1
+} -result {error: ModuleNotFoundError: No module named 'klayout'}
+
+test geometry-gds-error-finding "a GDS that cannot be read is a finding, and the line reads error" -body {
+    rename geometry::gds_bbox geometry::gds_bbox_kept
+    proc geometry::gds_bbox {path cell} {
+        error "made-up failure"
+    }
+    try {
+        set outcome [geometry::check_cell nfet_min $built $scratch]
+    } finally {
+        rename geometry::gds_bbox {}
+        rename geometry::gds_bbox_kept geometry::gds_bbox
+    }
+    list [dict get $outcome findings] [geometry::report_line $outcome]
+} -result {{{area cannot be measured: made-up failure}} {nfet_min error error error}}
 
 # Unreadable input
 test geometry-ext-good "the made-up control .ext reads as one nfet" -body {
@@ -193,6 +342,72 @@ foreach cell {mirror_n_min pair_pl_in ring_p_pair ladder_min mim_pair nfet_min} 
         dict get [geometry::check_cell $cell $built $scratch] findings
     } -result {}
 }
+
+# signoff's own area figure
+
+proc from_root {path} {
+    global root
+    set base [file normalize $root]
+    set path [file normalize $path]
+    if {[string first $base/ $path] != 0} {
+        error "$path is not under $base"
+    }
+    return [string range $path [string length $base/] end]
+}
+
+# CELL.area_um2 of built cells from signoff, run on a configuration of their own under build/.
+# Only lvs is run: it gives the figure, and the spec rows would need every bench.
+proc signoff_areas {cells} {
+    global root built
+    set name geometry_test_area
+    set spice [file join $built spice]
+    file mkdir $spice
+    set lines [list {include = "signoff/primitives.limits.toml"} "name = \"$name\""]
+    foreach cell $cells {
+        netlist [file join $built xschem $cell.sch] $spice
+        lappend lines "" {[[cell]]} "name = \"$cell\"" \
+            "layout = \"[from_root [file join $built mag $cell.mag]]\"" \
+            "schematic = \"[from_root [file join $spice $cell.spice]]\""
+    }
+    set config [file join [tcltest::temporaryDirectory] $name.toml]
+    set handle [open $config w]
+    puts $handle [join $lines \n]
+    close $handle
+
+    set folder [file join $root build signoff $name]
+    file delete -force $folder
+    set here [pwd]
+    cd $root
+    try {
+        set status [catch {exec signoff run [from_root $config] -j 2 --only lvs 2>@1} output]
+    } finally {
+        cd $here
+    }
+    set report [file join $folder report.json]
+    if {![file exists $report]} {
+        error "signoff wrote no report.json (status $status): $output"
+    }
+    set handle [open $report]
+    set text [read $handle]
+    close $handle
+    set areas {}
+    foreach cell $cells {
+        if {![regexp [format {"%s\.area_um2":\s*([-+0-9.eE]+)} $cell] $text -> value]} {
+            error "signoff's report.json gives no $cell.area_um2: $output"
+        }
+        dict set areas $cell $value
+    }
+    return $areas
+}
+
+test geometry-area-signoff "the checker's area is signoff's CELL.area_um2 within 0.001 um2" -body {
+    set theirs [signoff_areas {mirror_n_min ladder_min}]
+    lmap cell {mirror_n_min ladder_min} {
+        set ours [dict get [geometry::check_cell $cell $built $scratch] area]
+        set signoff [dict get $theirs $cell]
+        expr {abs($ours - $signoff) <= 0.001 ? "$cell agrees" : "$cell: checker $ours, signoff $signoff"}
+    }
+} -result {{mirror_n_min agrees} {ladder_min agrees}}
 
 # What the checks saw in the real cells
 proc seen {cell} {
@@ -314,18 +529,20 @@ proc report_lines {path} {
 
 set report [file join [tcltest::temporaryDirectory] geometry.txt]
 
-test geometry-run-pass "a clean cell exits 0, and extraction stays in the scratch folder" -body {
+test geometry-run-pass "a clean cell exits 0, and extraction and GDS stay in the scratch folder" -body {
     file delete $report
     lassign [run_checker nfet_min $built $report] status lines
-    list $status [lindex $lines end] [file exists [file join $built check geometry nfet_min.ext]] \
-        [glob -nocomplain -directory [file join $built mag] *.ext]
-} -match glob -result {0 {geometry: 1 cells, 0 findings, report */geometry.txt} 1 {}}
+    set kept [lmap file {nfet_min.ext nfet_min.gds naive_scratch.gds} {
+        file exists [file join $built check geometry $file]
+    }]
+    list $status [lindex $lines end] $kept [glob -nocomplain -directory [file join $built mag] *.ext *.gds]
+} -match glob -result {0 {geometry: 1 cells, 0 findings, report */geometry.txt} {1 1 1} {}}
 
 test geometry-run-missing "a missing cell exits 1 and keeps its report line" -body {
     file delete $report
     lassign [run_checker {nfet_min no_such_cell} $built $report] status lines
-    list $status [lsearch -inline -glob $lines FINDING*] [lrange [report_lines $report] 1 end]
-} -match glob -result {1 {FINDING no_such_cell: cannot be read: */no_such_cell.mag does not exist} {{nfet_min 1.988 * *} {no_such_cell error error error} {worst ratio: nfet_min *}}}
+    list $status [lsearch -inline -glob $lines FINDING*] [lrange [report_lines $report] 2 end]
+} -match glob -result {1 {FINDING no_such_cell: cannot be read: */no_such_cell.mag does not exist} {{nfet_min 2.023 * *} {no_such_cell error error error} {worst ratio: nfet_min *}}}
 
 test geometry-run-damaged "a damaged ring exits 1" -body {
     lassign [run_checker ring_open $damaged $report] status lines
@@ -342,7 +559,7 @@ foreach {label cells} {in-order {nfet_min mirror_n_min} reversed {mirror_n_min n
         file delete $report
         lassign [run_checker $cells $built $report] status lines
         set lines [report_lines $report]
-        set ratios [lmap line [lrange $lines 1 end-1] {list [lindex $line 0] [lindex $line 3]}]
+        set ratios [lmap line [lrange $lines 2 end-1] {list [lindex $line 0] [lindex $line 3]}]
         set greatest [lindex [lsort -real -decreasing -index 1 $ratios] 0]
         list $status [string match "# Written by check/geometry.tcl, run as: *" [lindex $lines 0]] \
             [expr {[lindex $lines end] eq "worst ratio: [join $greatest { }]"}] [lindex $greatest 0]

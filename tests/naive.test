@@ -1,8 +1,8 @@
-# Naive reference area: rows worked out by hand, row order, refusals, the caller's cell, and
-# Magic DRC of the rows at and one grid step inside their spacing
+# Naive reference area on the GDS that Magic writes: rows worked out by hand, row order,
+# refusals, the caller's cell, and Magic DRC of the rows at and one grid step inside their spacing
 
 source [file join $env(TARSEL_ROOT) tests common.tcl]
-source [file join $root check naive.tcl]
+source [file join $root check geometry.tcl]
 
 namespace eval naive_test {
     variable squeeze_count 0
@@ -41,6 +41,12 @@ proc drawn_row {devices} {
 proc row_size {row} {
     lassign [dict get $row bbox] x0 y0 x1 y1
     return [list [expr {($x1 - $x0) * 0.005}] [expr {($y1 - $y0) * 0.005}]]
+}
+
+# Width and height in um of the GDS box of a row of these devices
+proc gds_size {devices} {
+    lassign [geometry::naive_box $devices] x0 y0 x1 y1
+    return [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]]
 }
 
 # Everything the caller could see of its cell
@@ -142,27 +148,29 @@ proc row_drc {devices} {
     return [list $at [dict keys $inside]]
 }
 
-# Rows worked out by hand from the generator's code and the kit's rule set (sky130A.tcl).
+# Rows worked out by hand from the generator's code and the kit's rule set (sky130A.tcl), as
+# Magic writes them to GDS. pwell is no GDS layer, so a p ring's box is its psdm, which Magic
+# grows 0.125 um past the tap.
 # nfet_01v8 w 0.42 l 0.15 nf 1: the device box is 0.73 x 1.30 um (diffusion 0.15 + 2 x 0.29
 # diff_extension wide; half height 0.21 + 0.275 to the poly contact centre + 0.085 + 0.08
-# poly surround = 0.65). The ring
-# centre line is 0.73 + 2 x (0.28 + 0.06) + 0.17 = 1.58 um wide and 1.30 + 2 x (0.20 + 0.06)
-# + 0.17 = 1.99 um high, its psd tap 0.17 um wide on that line, and pwell 0.18 um past the
-# tap: 1.58 + 0.17 + 0.36 = 2.11 um by 1.99 + 0.17 + 0.36 = 2.52 um.
-test naive-hand-1 {one nfet_01v8 w 0.42 l 0.15 nf 1 is its ring's pwell box, 2.11 x 2.52 um} -body {
-    near [geometry::naive_area [list [mos nfet_01v8 0.42 0.15 1]]] [expr {2.11 * 2.52}]
+# poly surround = 0.65). The ring centre line is 0.73 + 2 x (0.28 + 0.06) + 0.17 = 1.58 um
+# wide and 1.30 + 2 x (0.20 + 0.06) + 0.17 = 1.99 um high, its psd tap 0.17 um wide on that
+# line: 1.58 + 0.17 + 0.25 = 2.00 um by 1.99 + 0.17 + 0.25 = 2.41 um.
+test naive-hand-1 {one nfet_01v8 w 0.42 l 0.15 nf 1 is its ring's psdm box, 2.00 x 2.41 um} -body {
+    near [geometry::naive_area [list [mos nfet_01v8 0.42 0.15 1]]] [expr {2.00 * 2.41}]
 } -result ok
 
-# Two p rings sit with taps 0.27 um apart (difftap.3), so their pwell margins overlap by
-# 2 x 0.18 - 0.27 = 0.09 um: width 2 x 2.11 - 0.09 = 4.13 um.
-test naive-hand-2 {two nfet_01v8 w 0.42 l 0.15 nf 1: 4.13 x 2.52 um} -body {
+# Two p rings sit with taps 0.27 um apart (difftap.3), so their psdm boxes are 0.27 - 2 x 0.125
+# = 0.02 um apart: width 2 x 2.00 + 0.02 = 4.02 um.
+test naive-hand-2 {two nfet_01v8 w 0.42 l 0.15 nf 1: 4.02 x 2.41 um} -body {
     set device [mos nfet_01v8 0.42 0.15 1]
-    near [geometry::naive_area [list $device $device]] [expr {(2 * 2.11 + 0.27 - 2 * 0.18) * 2.52}]
+    near [geometry::naive_area [list $device $device]] [expr {(2 * 2.00 + 0.27 - 2 * 0.125) * 2.41}]
 } -result ok
 
 # pfet_01v8 moves its poly contacts out to 0.32 um, so the device box is 1.39 um high and the
-# ring 1.39 + 0.52 + 0.17 = 2.08 um; the nwell reaches 0.18 um past the n tap: 2.11 x 2.61 um.
-# Two nwells keep 1.27 um apart (nwell.2a): width 2 x 2.11 + 1.27 = 5.49 um.
+# ring 1.39 + 0.52 + 0.17 = 2.08 um; the nwell reaches 0.18 um past the n tap, beyond the
+# nsdm's 0.125 um: 2.11 x 2.61 um. Two nwells keep 1.27 um apart (nwell.2a): width
+# 2 x 2.11 + 1.27 = 5.49 um.
 test naive-hand-3 {two pfet_01v8 w 0.42 l 0.15 nf 1: 5.49 x 2.61 um} -body {
     set device [mos pfet_01v8 0.42 0.15 1]
     near [geometry::naive_area [list $device $device]] [expr {(2 * 2.11 + 1.27) * 2.61}]
@@ -179,10 +187,10 @@ test naive-hand-4 {one cap group w 5 l 5 count 2 is two units 1.14 um apart: 14.
 # res_high_po_0p35 l 0.51: the strip is drawn 0.51 - 2 x 0.08 = 0.35 um long, and its xpc
 # heads reach 1.985 + 0.095 + 0.08 past each end: 2 x 2.335 = 4.67 um high, 0.35 um wide. The
 # ring line is 0.35 + 2 x 0.48 + 0.17 = 1.48 um by 4.67 + 2 x 0.48 + 0.17 = 5.80 um, and the
-# pwell 0.085 + 0.18 past it: 2.01 x 6.33 um. Two p rings: 2 x 2.01 - 0.09 = 3.93 um.
-test naive-hand-5 {ladder_min's devices, two res_high_po_0p35 l 0.51: 3.93 x 6.33 um} -body {
+# psdm 0.085 + 0.125 past it: 1.90 x 6.22 um. Two p rings: 2 x 1.90 + 0.02 = 3.82 um.
+test naive-hand-5 {ladder_min's devices, two res_high_po_0p35 l 0.51: 3.82 x 6.22 um} -body {
     set device [res 0p35 0.51 1]
-    near [geometry::naive_area [list $device $device]] [expr {(2 * 2.01 - 0.09) * 6.33}]
+    near [geometry::naive_area [list $device $device]] [expr {(2 * 1.90 + 0.02) * 6.22}]
 } -result ok
 
 test naive-hand-6 {mim_pair's devices, two groups of two 5 um units: four units in a row} -body {
@@ -190,21 +198,29 @@ test naive-hand-6 {mim_pair's devices, two groups of two 5 um units: four units 
 } -result ok
 
 # An nfet ring beside a pfet ring: the pwell abuts the nwell (Magic refuses the two overlapping
-# between cells), so the p tap lies 0.18 um from the nwell, clear of difftap.11's 0.13 um.
-test naive-hand-7 {nfet_01v8 beside pfet_01v8, both minimum: 4.22 x 2.61 um} -body {
+# between cells), so the p tap lies 0.18 um from the nwell, clear of difftap.11's 0.13 um. The
+# box starts at the p ring's psdm, 0.18 - 0.125 = 0.055 um inside its pwell.
+test naive-hand-7 {nfet_01v8 beside pfet_01v8, both minimum: 4.165 x 2.61 um} -body {
     near [geometry::naive_area [list [mos nfet_01v8 0.42 0.15 1] [mos pfet_01v8 0.42 0.15 1]]] \
-        [expr {2 * 2.11 * 2.61}]
+        [expr {(2 * 2.11 - 0.055) * 2.61}]
+} -result ok
+
+# The row's instances must go when the row is emptied, or a short row after a long one would
+# keep the long one's box
+test naive-hand-after-long {one nfet_01v8 after a row of six MIM units is 2.00 x 2.41 um again} -body {
+    geometry::naive_area [list [cap 5 5 6]]
+    near [geometry::naive_area [list [mos nfet_01v8 0.42 0.15 1]]] [expr {2.00 * 2.41}]
 } -result ok
 
 # Rows of wider devices against their own single device: the row adds only the spacing
 foreach {label device gap} {
-    mirror_n_min  {kind mos model sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 4}       -0.09
+    mirror_n_min  {kind mos model sky130_fd_pr__nfet_01v8 w 0.42 l 0.15 nf 4}       0.02
     pair_pl_in    {kind mos model sky130_fd_pr__pfet_01v8_lvt w 5 l 0.5 nf 8}       1.27
-    res_5p73      {kind res model sky130_fd_pr__res_high_po_5p73 l 20 count 1}      -0.09
+    res_5p73      {kind res model sky130_fd_pr__res_high_po_5p73 l 20 count 1}      0.02
     mim_miller    {kind cap model sky130_fd_pr__cap_mim_m3_1 w 12.06 l 12.06 count 1} 1.14
 } {
     test naive-row-$label "two of $label's devices: twice the width of one plus $gap um" -body {
-        lassign [row_size [drawn_row [list $device]]] width height
+        lassign [gds_size [list $device]] width height
         near [geometry::naive_area [list $device $device]] [expr {(2 * $width + $gap) * $height}]
     } -result ok
 }
@@ -235,12 +251,13 @@ foreach {label first second} {
 }
 
 # The row is sorted so that rings of one type sit together; without that, a p ring between two
-# n rings would spare one nwell gap.
+# n rings would spare one nwell gap. Each row starts at the first p ring's psdm, 0.055 um inside
+# its pwell.
 test naive-order-grouped {p n p and n p n lists are drawn p p n and p n n} -body {
     set n [mos nfet_01v8 0.42 0.15 1]
     set p [mos pfet_01v8 0.42 0.15 1]
-    list [near [geometry::naive_area [list $p $n $p]] [expr {(3 * 2.11 + 1.27) * 2.61}]] \
-        [near [geometry::naive_area [list $n $p $n]] [expr {(3 * 2.11 - 0.09) * 2.61}]]
+    list [near [geometry::naive_area [list $p $n $p]] [expr {(3 * 2.11 + 1.27 - 0.055) * 2.61}]] \
+        [near [geometry::naive_area [list $n $p $n]] [expr {(3 * 2.11 - 0.09 - 0.055) * 2.61}]]
 } -result {ok ok}
 
 test naive-order-classes {rows run p rings, n rings, then MIM units} -body {
@@ -372,6 +389,29 @@ test naive-caller-3 {a call that fails in the generator leaves the caller's cell
     set after [snapshot]
     list [expr {$before eq $after}] [scratch_cells]
 } -result {1 {}}
+
+test naive-caller-gds {a row whose GDS cannot be read fails the call and leaves the caller's cell current} -body {
+    set caller [caller_cell]
+    set before [snapshot]
+    rename geometry::gds_bbox naive_test::gds_bbox
+    proc geometry::gds_bbox {path cell} {
+        error "made-up failure reading $cell"
+    }
+    try {
+        set message [refusal {geometry::naive_area [list [mos nfet_01v8 1 0.5 1]]}]
+    } finally {
+        rename geometry::gds_bbox {}
+        rename naive_test::gds_bbox geometry::gds_bbox
+    }
+    list $message [expr {[snapshot] eq $before}] [scratch_cells]
+} -result {{made-up failure reading naive_scratch} 1 {}}
+
+test naive-gds-folder {the row's GDS is written into the folder given} -body {
+    set folder [file join [tcltest::temporaryDirectory] rows]
+    file delete -force $folder
+    set box [geometry::naive_box [list [mos nfet_01v8 0.42 0.15 1]] $folder]
+    expr {[geometry::gds_bbox [file join $folder naive_scratch.gds] naive_scratch] eq $box}
+} -result 1
 
 test naive-caller-4 {DRC is on again after a call if it was on before} -body {
     caller_cell
