@@ -15,6 +15,7 @@ modulator on a 1.8 V supply. The amplifier is sized but not drawn yet.
 | xschem | 3.4 | 3.4.7 |
 | netgen | | 1.5.321 |
 | KLayout | | 0.30.8 |
+| Python 3 with KLayout's module `klayout.db` (`$PYTHON_EXE`, else `python3`) | | 0.30.12 |
 | ngspice | | 45 |
 | `signoff` | | 1.6c |
 | Tcl with tcltest, GNU Make | | Tcl 8.6.16, Make 4.4.1 |
@@ -74,11 +75,28 @@ device or parameter, and any kit other than sky130A (the test uses the made-up `
 the call with a message that names the parameter and its legal range. Design-rule values are
 kept once, in `lib/rules.tcl`, with their names from the SkyWater SKY130 design rules.
 
+Every edge is drawn on the 0.005 um grid, and `tarsel::draw::rect` stops the call on an edge
+between grid points. Magic rounds such an edge, and two edges that must keep a rule's distance
+can round apart. Halves of odd-step lengths did exactly that: a contact centred on a single
+gate of l 0.165 um broke licon.8a, a mirror's REF vias at w / 2 broke via.5a at odd-step
+widths, and a two-row pfet pair's gate pad broke mcon.1. Each such centre is now snapped to the
+grid, half a step off centre where needed. After that change, a scratch sweep of 23,630
+parameter sets of all six primitives (kept outside the repository) drew 23,233 of them with
+no Magic DRC error and no off-grid edge, and the primitives' own checks refused the other 397.
+`tests/fet.test`, `tests/mirror.test` and `tests/diffpair.test` keep the failing sizes, among
+them every pfet_01v8 length from 0.15 um to 0.25 um at three widths.
+
 In a `fet_array` the fingers share source and drain diffusion. Rows alternate in direction
 so that two rows share one gate bar and two rows share one body tap. Sources run down on met1
 to the `S` bus, drains run up to the `D` bus, gates join on li to the `G` pad and taps join on
-li to the `B` pad. A `guard_ring` is a contacted tap loop with li and met1 on every side. A
-side that abuts a neighbour's ring can be left out, so that the two rings share one tap strip.
+li to the `B` pad. Terminals that `nets` puts on one net are joined on met1 beside the array:
+S with B at the bottom right, D with B up the right side, G with D up the left side and G with
+S down it. So a source on the body net (`nets {S VSS B VSS}`) or a diode (`nets {G X D X}`) is
+one net in the layout too. S and D alone, or G and B alone, would have to cross another
+terminal's metal, so the call refuses them.
+
+A `guard_ring` is a contacted tap loop with li and met1 on every side. A side that abuts a
+neighbour's ring can be left out, so that the two rings share one tap strip.
 Only rings of one type can share a strip, so the cell build refuses a ring whose left-out side
 lies on a ring of the other type, or on no ring at all.
 Given `around`, a ring keeps 0.27 um (difftap.3) from the drawn geometry inside, and a p ring
@@ -174,6 +192,10 @@ implant reaches below the body pad.
 | `pfet_min` | pfet_01v8, w 0.42, l 0.15, one finger | 3.212 |
 | `pfet_nf4` | pfet_01v8, w 1, l 0.5, four fingers | 10.702 |
 | `pfet_nf8_r4` | pfet_01v8, w 2, l 0.5, eight fingers in four rows | 85.768 |
+| `pfet_l165` | pfet_01v8, w 0.42, l 0.165, one finger, its gate shorter than its contact | 3.239 |
+| `pfet_l165_r6` | pfet_01v8, w 1.085, l 0.165, one finger in six rows | 19.862 |
+| `nfet_tied` | nfet_01v8, w 1, l 0.5, four fingers, source on the body net | 8.282 |
+| `pfet_diode` | pfet_01v8_lvt diode, w 2, l 1, eight fingers in two rows, source on the body net | 38.571 |
 | `ring_p_min` | smallest p ring (0.17 um wide) around `nfet_min`'s array | 6.452 |
 | `ring_n_pfet` | n ring around `pfet_nf4`'s array, in one well | 17.509 |
 | `ring_p_pair` | two `nfet_min` arrays in p rings that share one edge | 11.832 |
@@ -230,25 +252,36 @@ it cannot read and on a device it cannot classify. Two planted faults of
 and `tests/faults/ring_side.patch` leaves every ring open at the top. drc and lvs pass on both,
 and the checker catches both.
 
-`reports/geometry.txt` is written by `make check` and committed. Its areas are the `.mag`
-bounding boxes, which leave out the implants that signoff's GDS areas include. From the report
-of commit 22e874b (regenerated unchanged by its clean-clone CI run):
+Both areas are measured as signoff measures `CELL.area_um2`: the bounding box of the GDS that
+Magic writes, implants included, without the pin and label shapes. The checker writes each
+GDS into its scratch folder and `check/gds_box.py` reads the box with KLayout's Python module
+(`$PYTHON_EXE`, else `python3`). The `.mag` box that the report used to give leaves out the
+psdm that Magic grows 0.125 um past a p tap, which reaches 0.095 um past a p ring's metal, so
+`mirror_n_min` read 12.133 um2 there against 13.632 um2 from signoff. On the naive side the
+kit's generator draws pwell 0.18 um past its p ring, which is not a GDS layer, so each naive
+p ring shrank by 0.055 um a side. `tests/geometry.test` builds `mirror_n_min` and
+`ladder_min`, runs signoff on them, and requires the two areas to agree within 0.001 um2.
+
+`reports/geometry.txt` is written by `make check` and committed. Some ratios from the report
+of this change (regenerated by its clean-clone CI run):
 
 | cell | area / naive | cell | area / naive |
 |---|---|---|---|
-| `nfet_min` | 0.374 | `pair_nl_min` | 0.887 |
-| `nfet_nf8_r4` | 0.704 | `pair_nl_in` | 1.008 |
+| `nfet_min` | 0.420 | `pair_nl_min` | 1.034 |
+| `nfet_nf8_r4` | 0.737 | `pair_nl_in` | 1.072 |
 | `pfet_nf8_r4` | 0.760 | `pair_pl_in` | 1.117 |
-| `mirror_n_min` | 0.679 | `pair_pl_large` | 1.138 |
-| `mirror_n_tail` | 0.947 | `ladder_bias` | 0.851 |
-| `mirror_p_large` | 1.140 | `ladder_large` | 0.811 |
-| `ring_p_pair` | 1.009 | `mim_miller` | 1.325 |
-| `mim_min` | 1.823 | `mim_pair` | 6.722 |
+| `mirror_n_min` | 0.810 | `pair_pl_large` | 1.138 |
+| `mirror_n_tail` | 1.041 | `ladder_bias` | 0.897 |
+| `mirror_p_large` | 1.140 | `ladder_large` | 0.838 |
+| `ring_p_pair` | 1.221 | `mim_miller` | 1.325 |
+| `pfet_l165_r6` | 1.331 | `mim_pair` | 6.722 |
 
 The shared diffusion of the arrays and mirrors beats a row of separately ringed devices. The
-matched pairs pay about 10 % for their dummies and one ring. The MIM arrays are the worst:
-their routing channels keep the capm clearance from every wire, and the naive row leaves out
-their dummy units, so `mim_pair` is 6.7 times its naive area.
+matched pairs come out at 0.98 to 1.14 times their naive row, which has neither dummies nor
+a shared ring. A single finger in six rows
+(`pfet_l165_r6`) gains nothing from sharing and pays for its taps between rows. The MIM arrays
+are the worst: their routing channels keep the capm clearance from every wire, and the naive
+row leaves out their dummy units, so `mim_pair` is 6.7 times its naive area.
 
 ## Characterisation
 
