@@ -2,7 +2,8 @@ Design review
 =============
 
 This table tracks every finding of the plan's design review (*Design review of the Tarsel
-plan*) and of the second review of the plan's cases, with what covers it in this repository.
+plan*), of the second review of the plan's cases, of its third review and of its review of the
+changed linear stage, with what covers it in this repository.
 A row whose test or run does not exist yet says so, and names the part that will bring it.
 Each of those parts is also an open row of ``signoff/pending``.
 
@@ -151,3 +152,136 @@ because the amplifier and its benches are not built yet.
        prints ``bias_ratio = 0`` unless the reference current lies within 7.4 uA to 12.6 uA.
      - None yet. The ``startup`` bench and the ``no_startup`` fault (``bench:startup``,
        ``fault:no_startup``) will bring it.
+
+Third review
+------------
+
+The third review simulated the first sizing whole, found the faults below, and changed the
+linear stage. The figures quoted here are those of ``sizing/linamp_prediction.txt`` as
+``make sizing`` wrote it for this change, at schematic level (no layout).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - T1
+     - The sizing script's closed-form loop and THD model was optimistic on THD by 6.6 dB to
+       11.5 dB and pessimistic on phase margin by 12 deg against the whole amplifier.
+     - blocker
+     - The closed-form model is gone. Every predicted figure is a transistor-level run of the
+       whole amplifier under the benches' conditions, and only the reference resistor comes
+       from a closed form (``doc/linamp_sizing.md``).
+     - Partly. ``make sizing`` runs the whole follower at the five corners. The comparison
+       with signoff's schematic benches at tt (UGF within 10 %, THD within 3 dB, phase margin
+       within 5 deg) comes with the schematic and its benches (``linamp:spec:*/schematic``).
+   * - T2
+     - At ff 85 C the top summing source and its cascode did not fit above the output gate:
+       the cascode had 0.095 V of VDS against 0.24 V of VDSAT, and the DC loop gain fell to
+       24 dB.
+     - blocker
+     - The output pfet runs at L 0.42 um with 19 fingers, and the cascode gate line is raised
+       (its diode 9/2 x 3).
+     - The prediction's least signal-path saturation margin at 0.9 V, 69.3 mV (top summing
+       source, ff 85 C) against 50 mV, and its DC loop gain, 39.2 dB at ff 85 C against
+       38 dB. ``sizing-margin-separate`` in ``tests/sizing.test`` checks one margin against a
+       separate operating point.
+   * - T3
+     - Miller capacitors from OUT to the gates slowed the loop at the ss corners and made the
+       first stage carry the gates' swing; no value met -40 dBc with 50 deg everywhere.
+     - blocker
+     - Cascode Miller compensation: 1.2 pF from OUT to the top folding node and 1.0 pF to the
+       bottom one.
+     - The prediction's THD (-45.1 dBc at ss 85 C, the worst) and phase margin at 0.9 V
+       (63.7 deg at ff 85 C, the least). Opening the top array is predicted to fail phase
+       margin at every corner (17.8 deg to 34.7 deg). signoff's ``tian`` and ``thd`` rows and
+       the ``miller_open_phase_margin`` fault come with the schematic and the layout.
+   * - T4
+     - The constant-gm reference spread the bias from 0.70 to 1.38 of its tt value, which
+       starved ss -40 C and put ff 85 C at the supply limit.
+     - serious
+     - A Vgs/R reference for every bias current.
+     - The prediction's reference current over tt, 0.858 (ss 85 C) to 1.194 (ff -40 C)
+       against 0.85 to 1.2, and its supply current, 1.360 mA at ff 85 C against 1.45 mA.
+   * - T5
+     - The follower's common-mode swing cost 3 dB to 7 dB of THD through the p tail's output
+       resistance and the gm control's undecoupled reference.
+     - serious
+     - The p tail is cascoded, and the gm control's reference carries 2 pF of MIM to VSS.
+     - The prediction's THD cost of the common-mode swing, the follower against the pairs
+       held at 0.9 V, 1.16 dB at ss -40 C against 2 dB. ``sizing-thd-fourier`` checks the held
+       THD against ngspice's own ``fourier`` of the same run.
+   * - T6
+     - OUT stopped 20 mV short of 0.3 V at ff 85 C, because the top cascode fell into triode
+       with the output pfet at its least current.
+     - serious
+     - The top summing sources run at L 1 um and the floating class-AB pfet at L 0.5 um.
+     - The prediction's OUT error and bandwidth at 0.3 V: 6.7 mV and 260.0 MHz at ff 85 C.
+       signoff's ``acl`` rows come with the schematic.
+   * - T7
+     - The start-up window of S3 (7.4 uA to 12.6 uA) would refuse a healthy reference at the
+       corners where the first sizing put it.
+     - serious
+     - The window is 0.5 to 2 times the tt design current.
+     - None yet. The ``startup`` bench and the ``no_startup`` fault (``bench:startup``,
+       ``fault:no_startup``) will bring it. The prediction puts the reference at 9.86 uA to
+       13.71 uA against 11.49 uA at tt, inside that window.
+
+Review of the changed linear stage
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 27 27
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - U1
+     - At both ff corners the reference point rang at 410 MHz to 560 MHz with OUT between
+       0.33 V and 0.7 V, where the class-AB nfet cuts off at heavy sinking current.
+     - blocker
+     - A damper of 766 ohm of res_high_po and 1.5 pF of MIM between the output gates, and
+       0.2 pF from the n cascodes' gate line to VSS.
+     - The prediction's loop gain at every level from 0.3 V to 1.5 V: one 0 dB crossing
+       everywhere, at least 60.4 deg (ff -40 C, 1.0 V) and 6.55 dB (ff -40 C, 0.9 V). The
+       ``stability`` bench and the step-and-hold ripple runs (``bench:stability``,
+       ``linamp:spec:ripple``) will bring signoff's rows.
+   * - U2
+     - No planned bench would have seen U1: fourier looks only to the tenth harmonic, and the
+       closed-loop and loop-gain benches ran at 0.9 V only.
+     - serious
+     - The THD reading is 0 where the residual past ten harmonics exceeds -50 dBc, and
+       peaking is held at 3 dB or less.
+     - The prediction's residual (-55.0 dBc at ss 85 C, the worst) and peaking (1.22 dB at
+       ff -40 C, 0.9 V). ``measure-distortion-residual`` in ``tests/sizing_measure.test``
+       checks the rule with a 500 MHz tone each side of -50 dBc. signoff's rows come with the
+       ``thd`` and ``acl`` benches.
+   * - U3
+     - The two-pole mapping from overshoot to phase margin fails the healthy reference point,
+       because cascode compensation makes a loop of more than two poles.
+     - serious
+     - The cross-check transforms the measured responses numerically instead.
+     - None yet. The ``crosscheck`` bench (``crosscheck:bandwidth``,
+       ``crosscheck:phase_margin``) will bring it.
+   * - U4
+     - The ``no_startup`` fault passes both supply ramps, because the reference leaves its dead
+       state by itself on a ramp.
+     - serious
+     - The start-up bench adds a reference held dead at full supply and then released.
+     - None yet. The ``startup`` bench and the ``no_startup`` fault will bring it.
+   * - U5
+     - Two budget rows were quoted as met at 22.97 dB against 23 dB and at 50.2 deg on a
+       coarse grid.
+     - minor
+     - Figures are quoted unrounded against their targets.
+     - The prediction prints each figure with its target at every corner and lists every miss
+       with its figure. ``sizing-report-edges`` in ``tests/sizing.test`` checks each target
+       row on its bar and just past it.
+

@@ -36,9 +36,10 @@ On a fresh machine, from the repository's root:
     make test       # unit tests; the last line is 'N passed, N failed'
 
 `make check` runs the geometry checker alone. `make tables` regenerates the committed gm/ID
-tables (about a minute) and `make sizing` the linamp sizes and prediction (about 40 s).
+tables (about a minute) and `make sizing` the linamp sizes and prediction (about 90 s).
 
-`.ci/run` installs what the job uses, runs both, and prints the open items.
+`.ci/run` installs what the job uses, runs both, checks that `make sizing` writes the committed
+sizes and prediction unchanged, and prints the open items.
 
 ## How a cell is built
 
@@ -340,46 +341,58 @@ the BSIM instance's own operating-point values. At tt and L = 0.5 um, gm/ID = 15
 3.6 uA/um for nfet_01v8_lvt and 0.23 uA/um for pfet_01v8_lvt. At ff_hot the pfet_01v8_lvt
 already conducts at VGS = 0, so its tables there stop at gm/ID 16.3 (L 0.35) and 19.2 (L 0.5).
 
-`sizing/linamp.tcl` reads the tables and the budget (`sizing/linamp_budget.txt`), picks every
-device of the plan's topology, and writes `blocks/linamp/sizes.tcl`, from which the schematic
-and the layout will take their sizes. It predicts every budget row and planted fault at the
-five corners into `sizing/linamp_prediction.txt`. Transistor figures come from the tables,
-and ngspice gives the output stage's operating point and its open-loop distortion into
-200 ohm, the branch currents over 0.4 V to 1.4 V input, and a 30-sample fixed-seed Monte
-Carlo of the input pairs for the offset.
+`make sizing` (`sizing/linamp.tcl`) sizes the amplifier of the architecture's section "The
+linear stage" and predicts its figures by transistor-level ngspice runs of the whole
+amplifier, a follower into 200 ohm to 0.9 V and 10 pF, at the five corners. It writes
+`blocks/linamp/sizes.tcl`, from which the schematic and the layout will take their sizes, and
+`sizing/linamp_prediction.txt`. No figure comes from a closed form. The sizing step counts each
+current source's fingers from its budget current (`sizing/linamp_budget.txt`) and its mirror,
+takes the reference resistor from the core's tabled VGS, and the MIM units and ladder segments
+from the kit's constants. The runs are the operating point, Tian's double injection at every
+level from 0.3 V to 1.5 V in 0.1 V steps, closed-loop AC at 0.3, 0.9 and 1.5 V, THD with the
+common mode free and held, a 1 V step, 30 fixed-seed mismatch samples at tt and ss_cold, and
+the planted faults. `doc/linamp_sizing.md` gives the steps and the trades that whole-amplifier
+runs decided. The files are split by job: `linamp_size.tcl` (sizing steps), `linamp_decks.tcl`
+and `decks/` (netlist and benches), `linamp_measure.tcl` (figures from the runs),
+`linamp_predict.tcl` and `linamp_report.tcl`.
 
-| device | size (per side) |
-|---|---|
-| input pair, pfet_01v8_lvt | 32 fingers of 10 um, L 0.35 um (320 um) |
-| input pair, nfet_01v8_lvt | 16 fingers of 5 um, L 1 um (80 um) |
-| output pfet, pfet_01v8_lvt | 40 fingers of 6.25 um, L 0.35 um |
-| output nfet, nfet_01v8 | 40 fingers of 1 um, L 0.15 um |
-| Miller arrays | 2 x 2.035 pF, 2 x 2 units of 15.8 um each |
-| bias resistor | 13.07 kOhm, two 12.76 um segments of 0p69 |
+The prediction meets every target of the architecture's Budgets table at all five corners.
+The worst corner of each, from the run of `make sizing` committed with this change (82 s on
+2 cores):
 
-Holding 55 deg of phase margin at ff_hot takes 2 x 2.04 pF of Miller capacitance rather than
-the plan's 2 x 1.2 pF, because the UGF moves by 2.1 to 1 over the corners. That costs loop
-gain at the slow corners. The prediction committed with cc7bfdd, which `make sizing` on a clean
-clone of that commit regenerated unchanged, misses:
-
-| row | limit | predicted |
+| figure | target | predicted, worst corner |
 |---|---|---|
-| THD at 5 MHz, 1 Vpp | -40 dBc | -39.5 at tt, -36.7 at ss_hot, -34.2 at ss_cold |
-| closed-loop bandwidth at 0.3 V | 40 MHz | 0 at ff_hot, where OUT stops 19.8 mV short of 0.3 V |
-| reference inside the start-up bench's 7.4 uA to 12.6 uA | | 7.01 uA at ss_cold, 13.83 uA at ff_hot |
-| slew rate (stretch row) | 100 V/us | 14.5 to 36.7 V/us |
+| supply current at 0.9 V | 1.45 mA or less | 1.360 mA, ff_hot |
+| reference current over tt | 0.85 to 1.2 | 0.858 ss_hot, 1.194 ff_cold |
+| least saturation margin, signal path | 50 mV or more | 69.3 mV, top summing source, ff_hot |
+| phase margin at 0.9 V | 55 deg or more | 63.7 deg, ff_hot |
+| DC loop gain | 38 dB or more | 39.2 dB, ff_hot |
+| least phase margin, gain margin, crossings over the levels | 50 deg, 6 dB, one | 60.4 deg and 6.55 dB at ff_cold, one |
+| closed-loop bandwidth, OUT within 10 mV | 60 MHz or more | 61.2 MHz at 1.5 V, ss_hot |
+| THD at 5 MHz, 1 Vpp | -43 dBc or better | -45.1 dBc, ss_hot |
+| residual past ten harmonics | -50 dBc or lower | -55.0 dBc, ss_hot |
+| THD cost of the common-mode swing | 2 dB or less | 1.16 dB, ss_cold |
+| offset sigma, 30 samples | 2 mV or less | 1.826 mV, ss_cold |
+| area estimate | 12,000 um2 or less | 6,849 um2 |
 
-The supply current is predicted at 1.491 mA at ff_hot against the 1.5 mA limit, the phase
-margin at 55.0 deg or more, the offset sigma at 1.69 mV or less and the area at about
-12,600 um2. The halved output pfet is predicted to fail the bandwidth row only at 0.3 V at
-ff_hot and the THD row at every corner, and the open Miller array to fail phase margin at tt,
-ff_hot and ff_cold only. These are predictions from the sizing script, not simulations of the
-amplifier, which is not drawn yet.
+The slew rate, a stretch row, is 45.7 V/us on the rising edge at ss_hot against 100 V/us.
+Halving the output pfet is predicted to fail the bandwidth row at 1.5 V at four corners and the
+THD row at ss_hot, opening the top compensation array to fail phase margin at every corner, and
+the shorted output to fail the supply current and THD at every corner.
+
+`tests/sizing.test` checks the sizing steps, the run readers and each target row on its bar
+and just past it, and runs the amplifier at tt for the figures that signoff will not
+simulate: the top summing source's saturation margin equals a separate operating point's
+(91.2 mV), the held-common-mode THD of the prediction's DFT equals ngspice's own `fourier` of
+the same run (-49.87 dBc both), the slew equals the one from the step's 20 % and 80 % crossings
+found in the test, and the p tail's footprint (1126 um2) is within 4 % of the same fingers
+drawn by `fet_array` in four rows (1167 um2). `tests/sizing_measure.test` checks the loop, THD,
+rule S2 and slew arithmetic on made-up data with known answers.
 
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
 primitives sign off and the amplifier is sized, and what remains open is the amplifier's
-schematic, layout, benches and views. The rows that the sizing prediction already shows out
-of reach say so in their pending reasons. The design review and its follow-up are tracked in
+schematic, layout, benches and views. The reasons of the amplifier's rows carry the sizing
+prediction's worst figures. The design review and its follow-up are tracked in
 `doc/design_review.rst`.
