@@ -523,8 +523,13 @@ proc geometry::assign {model source first second} {
         {1 0} { return [list $model mirror $one $two] }
         {0 1} { return [list $model mirror $two $one] }
     }
-    error "the two $model groups share gate [dict get $one gate] and source $source, but\
-        [expr {[lindex $diodes 0] ? "both are" : "neither is"}] a diode, so A cannot be told"
+
+    # Matched sources on one gate with neither a diode, such as a mirror fed through its
+    # cascode, are judged alike, so A is only the side whose drain net sorts first
+    if {[string compare [dict get $one drain] [dict get $two drain]] > 0} {
+        lassign [list $two $one] one two
+    }
+    return [list $model sources $one $two]
 }
 
 # Gate-area centroid of fingers, in um

@@ -80,9 +80,15 @@ test geometry-mirror-diode-reversed "the diode group is A with the fingers liste
     list $kind [dict get $a drain] [dict get $b drain]
 } -result {mirror ZREF AOUT}
 
-test geometry-mirror-no-diode "two groups sharing gate and source with no diode cannot be told apart" -body {
-    refusal {geometry::matched [list [finger G {S D1} {0 0 1 1}] [finger G {S D2} {2 0 3 1}]]}
-} -result {the two sky130_fd_pr__nfet_01v8 groups share gate G and source S, but neither is a diode, so A cannot be told}
+test geometry-sources-no-diode "two groups on one gate and source with no diode are matched sources, A by drain" -body {
+    lassign [lindex [geometry::matched [list [finger G {S D2} {0 0 1 1}] [finger G {S D1} {2 0 3 1}]]] 0] model kind a b
+    list $kind [dict get $a drain] [dict get $b drain]
+} -result {sources D1 D2}
+
+test geometry-sources-no-diode-reversed "matched sources listed the other way keep A on the drain that sorts first" -body {
+    lassign [lindex [geometry::matched [list [finger G {S D1} {0 0 1 1}] [finger G {S D2} {2 0 3 1}]]] 0] model kind a b
+    list $kind [dict get $a drain] [dict get $b drain]
+} -result {sources D1 D2}
 
 test geometry-unmatched "two groups without a shared source are not matched" -body {
     geometry::matched [list [finger GA {SA DA} {0 0 1 1}] [finger GB {SB DB} {2 0 3 1}]]
