@@ -129,14 +129,14 @@ proc linamp::netlist {sizes {faults {}}} {
     lappend map @ref_ladder@ [ladder_text RR vdd vss [dict get $sizes ref_ladder] vref]
     lappend map @ref_cap@ [cap_text CR vref vss [dict get $sizes ref_cap]]
     lappend map @casc_n_cap@ [cap_text CN vcn vss [dict get $sizes casc_n_cap]]
-    lappend map @comp_bottom@ [cap_text CB out br [dict get $sizes comp_bottom]]
+    lappend map @comp_bottom@ [cap_text CB br out [dict get $sizes comp_bottom]]
     if {"comp_open" in $faults} {
         lappend map @comp_top@ "* top compensation array opened"
     } else {
-        lappend map @comp_top@ [cap_text CT out fr [dict get $sizes comp_top]]
+        lappend map @comp_top@ [cap_text CT fr out [dict get $sizes comp_top]]
     }
     lappend map @damper@ [join [list [ladder_text RD gn dm [dict get $sizes damper_res]] \
-        [cap_text CD dm gp [dict get $sizes damper_cap]]] \n]
+        [cap_text CD gp dm [dict get $sizes damper_cap]]] \n]
     return [fill [template linamp.sp] $map]
 }
 

@@ -57,7 +57,7 @@ namespace eval linamp {
         top_source          {current top_fixed_current family t}
         casc_p              {device pfet_01v8_lvt w 5 l 0.35 nf 36}
         casc_n              {device nfet_01v8_lvt w 5 l 0.5 nf 3}
-        mirror_n            {device nfet_01v8 w 5 l 0.5 nf 14}
+        mirror_n            {device nfet_01v8 w 5 l 1 nf 16}
         ab_n                {device nfet_01v8_lvt w 7.76 l 1 nf 4}
         ab_p                {device pfet_01v8_lvt w 6.72 l 0.5 nf 8}
         out_p               {device pfet_01v8_lvt w 6.25 l 0.42 nf 19}
@@ -68,7 +68,9 @@ namespace eval linamp {
         n {device nfet_01v8 w 5 l 1 per bias_current fingers 2}
         t {device pfet_01v8_lvt w 10 l 1 per generator_current fingers 2}
     }
-    variable ladder_class res_high_po_0p69
+    # res_high_po classes: the damper's 761 ohm is under two 0.51 um segments of 0p69, the
+    # shortest res_ladder draws, so it takes the wider class
+    variable ladder_classes {res_high_po_0p69 res_high_po_1p41}
     variable ladder_least 0.51
     variable ladder_most 50.0
     variable mim_least 4.0
@@ -192,25 +194,42 @@ proc linamp::read_limits {path} {
 
 # Kit constants
 
-# res_high_po_0p69 at tt as head + per_um x length, from two lengths in one run
+# Each res_high_po class at tt as head + per_um x length, from two lengths in one run
 proc linamp::resistor_deck {} {
-    variable ladder_class
-    set text "* $ladder_class at two lengths\n[header tt]\n"
-    append text "V1 a 0 1\nX1 a 0 0 sky130_fd_pr__$ladder_class L=5 mult=1\n"
-    append text "V2 b 0 1\nX2 b 0 0 sky130_fd_pr__$ladder_class L=40 mult=1\n"
-    append text ".control\nset num_threads=1\nop\nlet r_short = 1 / abs(i(v1))\n"
-    append text "let r_long = 1 / abs(i(v2))\nprint r_short r_long\n.endc\n.end\n"
-    return $text
+    variable ladder_classes
+    set text "* res_high_po classes at two lengths\n[header tt]\n"
+    set lines ".control\nset num_threads=1\nop\n"
+    set k 0
+    foreach class $ladder_classes {
+        foreach length {5 40} {
+            incr k
+            append text "V$k n$k 0 1\nX$k n$k 0 0 sky130_fd_pr__$class L=$length mult=1\n"
+            append lines "let r_$k = 1 / abs(i(v$k))\nprint r_$k\n"
+        }
+    }
+    return "$text$lines.endc\n.end\n"
 }
 
 proc linamp::resistor_from {output} {
-    set values [printed $output {r_short r_long}]
-    set per_um [expr {([dict get $values r_long] - [dict get $values r_short]) / 35.0}]
-    set head [expr {[dict get $values r_short] - 5 * $per_um}]
-    if {$per_um <= 0 || $head < 0} {
-        error "linamp: resistor run gives head $head ohm and $per_um ohm/um"
+    variable ladder_classes
+    set names {}
+    for {set k 1} {$k <= 2 * [llength $ladder_classes]} {incr k} {
+        lappend names r_$k
     }
-    return [list $head $per_um]
+    set values [printed $output $names]
+    set constants {}
+    set k 0
+    foreach class $ladder_classes {
+        set short [dict get $values r_[incr k]]
+        set long [dict get $values r_[incr k]]
+        set per_um [expr {($long - $short) / 35.0}]
+        set head [expr {$short - 5 * $per_um}]
+        if {$per_um <= 0 || $head < 0} {
+            error "linamp: $class run gives head $head ohm and $per_um ohm/um"
+        }
+        dict set constants $class [list $head $per_um]
+    }
+    return $constants
 }
 
 # The kit's MIM card at tt: area capacitance in F/um2 and the edge growth dw in um
@@ -239,16 +258,15 @@ proc linamp::cap_card {} {
 
 # The fewest segments of at most 50 um that give the resistance, each at least 0.51 um long,
 # which is the shortest that res_ladder draws
-proc linamp::ladder_for {resistor ohms least {extra {}}} {
-    variable ladder_class
+proc linamp::ladder_for {resistor class ohms least {extra {}}} {
     variable ladder_least
     variable ladder_most
-    lassign $resistor head per_um
+    lassign [dict get $resistor $class] head per_um
     for {set segments $least} {$segments <= 16} {incr segments} {
         set length [expr {max($ladder_least, ($ohms / $segments - $head) / $per_um)}]
         if {$length <= $ladder_most} {
             set length [format %.2f $length]
-            return [dict merge [list device $ladder_class segments $segments length $length \
+            return [dict merge [list device $class segments $segments length $length \
                 value_ohm [format %.0f [expr {$segments * ($head + $per_um * $length)}]]] $extra]
         }
     }
@@ -304,9 +322,10 @@ proc linamp::size_all {budget tables resistor card} {
             dict set sizes $name $rule
         }
     }
-    dict set sizes ref_res [ladder_for $resistor [reference_ohms $budget $tables] 4]
-    dict set sizes ref_ladder [ladder_for $resistor [expr {[dict get $budget ref_divider] * 1e3}] 16 {tap 8}]
-    dict set sizes damper_res [ladder_for $resistor [dict get $budget damper_res] 1]
+    dict set sizes ref_res [ladder_for $resistor res_high_po_0p69 [reference_ohms $budget $tables] 4]
+    dict set sizes ref_ladder [ladder_for $resistor res_high_po_0p69 \
+        [expr {[dict get $budget ref_divider] * 1e3}] 16 {tap 8}]
+    dict set sizes damper_res [ladder_for $resistor res_high_po_1p41 [dict get $budget damper_res] 2]
     foreach {name units} {comp_top 1 comp_bottom 1 damper_cap 1 casc_n_cap 1 ref_cap 2} {
         dict set sizes $name [mim_for $card [expr {[dict get $budget $name] * 1e-12}] $units]
     }

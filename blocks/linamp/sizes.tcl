@@ -18,7 +18,7 @@ set sizes {
     comp_bottom {device cap_mim_m3_1 unit 22.21 units 1 value_pf 1.000}
     comp_top {device cap_mim_m3_1 unit 24.34 units 1 value_pf 1.200}
     damper_cap {device cap_mim_m3_1 unit 27.24 units 1 value_pf 1.500}
-    damper_res {device res_high_po_0p69 segments 1 length 0.51 value_ohm 766}
+    damper_res {device res_high_po_1p41 segments 2 length 0.51 value_ohm 791}
     gm_diode {device nfet_01v8 w 2.5 l 0.5 nf 20}
     input_n {device nfet_01v8_lvt w 5 l 1 nf 16}
     input_p {device pfet_01v8_lvt w 10 l 0.35 nf 32}
@@ -28,7 +28,7 @@ set sizes {
     loop_p_ab {device pfet_01v8_lvt w 6.72 l 0.5 nf 2}
     loop_p_out {device pfet_01v8_lvt w 4.76 l 0.5 nf 1}
     loop_p_sink {device nfet_01v8 w 5 l 1 nf 2}
-    mirror_n {device nfet_01v8 w 5 l 0.5 nf 14}
+    mirror_n {device nfet_01v8 w 5 l 1 nf 16}
     out_n {device nfet_01v8 w 1 l 0.15 nf 40}
     out_p {device pfet_01v8_lvt w 6.25 l 0.42 nf 19}
     ref_cap {device cap_mim_m3_1 unit 22.21 units 2 value_pf 2.000}
@@ -48,7 +48,7 @@ set sizes {
     top_ref {device pfet_01v8_lvt w 10 l 1 nf 2}
     top_ref_casc {device pfet_01v8_lvt w 4.6 l 0.35 nf 2}
     top_ref_sink {device nfet_01v8 w 5 l 1 nf 1}
-    top_source {device pfet_01v8_lvt w 10 l 1 nf 38}
+    top_source {device pfet_01v8_lvt w 10 l 1 nf 40}
     track_n {device nfet_01v8 w 2.5 l 0.5 nf 5}
     track_p {device pfet_01v8_lvt w 5 l 0.5 nf 20}
     track_p_casc {device pfet_01v8_lvt w 5.26 l 0.35 nf 9}

@@ -10,16 +10,16 @@ explains where the sizes come from and records the trades that whole-amplifier r
 they carry and the mirror they copy, and the sizing counts their fingers: a pfet_01v8_lvt
 10/1 finger on vbp carries a quarter of the reference current, an nfet_01v8 5/1 finger on vbn
 half of it, and a 10/1 finger on vbt half of the generator current. With the budget's 11.5 uA
-reference that gives the 80-finger p tail (230 uA), the 38-finger top summing sources
-(109 uA each before tracking) and the generators' single sinks.
+reference that gives the 80-finger p tail (230 uA), the 40-finger top summing sources
+(115 uA each before tracking) and the generators' single sinks.
 
 The Vgs/R reference is the one closed form left. The core (nfet_01v8 1.6/2) has a VGS of
 0.895 V at 11.5 uA in its tt table, so the resistor is 77.8 kohm, drawn as four 40.18 um
 segments of res_high_po_0p69. The whole-amplifier run then puts the reference at 11.49 uA at
 tt. The MIM units follow from the kit's card (2 fF/um2 and 0.15 um of edge growth), so 1.2 pF
-is one 24.34 um unit, and the damper's 761 ohm needs less than the 0.51 um that `res_ladder`
-draws, so it is 766 ohm at 0.51 um. Every other size is the reference point's, apart from the
-changes below.
+is one 24.34 um unit. The damper's 761 ohm is less than two 0.51 um segments of 0p69, the
+shortest ladder that `res_ladder` draws, so it is two 0.51 um segments of 1p41 (791 ohm).
+Every other size is the reference point's, apart from the changes below.
 
 Nothing else is computed in closed form. The prediction runs the follower at the five corners
 with the benches' conditions (200 ohm to 0.9 V and 10 pF on OUT), in one ngspice thread a run,
@@ -109,12 +109,61 @@ moving the gain margin by 0.15 dB or less when loaded, while 50 fF on the light 
 2 deg of phase margin. So the version without the copy keeps more of the margin that layout
 will take.
 
+### Sizes that the primitives draw
+
+Each function is drawn as one primitive cell (`blocks/linamp/parts.tcl`), and three sizes
+changed so that the primitives can draw them. A pair or a mirror side needs a whole number of
+two-finger units, an even number in one row, so the summing mirror went from 14 to 16 fingers
+a side. A pair side holds at most 16 units, so the two top summing sources are drawn as two
+arrays, and went from 38 to 40 fingers to fold into two rows (the budget's fixed part from
+109 uA to 115 uA). The damper became two 1p41 segments, as above. With these the supply
+current at ff 85 C moved from 1.360 mA to 1.358 mA and THD at ss 85 C from -45.1 to
+-45.0 dBc.
+
+### Offset: the summing mirror
+
+With the three changes above the offset sigma came out at 2.167 mV at tt and 2.317 mV at
+ss -40 C against the 2 mV target, where the same seed had given 1.735 mV and 1.826 mV before.
+The change of the draws explains part of it: 30 samples estimate a sigma only to about 13 %.
+To find the contributors, the 30-sample run was repeated at tt with the mismatch of every device
+but one group made negligible (its `mult` raised to 10^6, which scales the kit's mismatch and
+nothing else):
+
+| group with mismatch | offset sigma at tt |
+|---|---|
+| summing mirror | 1.533 mV |
+| top summing sources | 0.772 mV |
+| p input pair | 0.760 mV |
+| tracking sources, their diode and sink | 0.299 mV |
+| n cascodes | 0.235 mV |
+| n input pair | 0.233 mV |
+| p cascodes | 0.139 mV |
+| bias | 0.120 mV |
+| output stage and class-AB loops | 0.089 mV |
+| tails and gm control | 0.021 mV |
+
+The summing mirror dominates. It copies a current, so a longer gate helps twice, through the
+area and through the lower gm/ID. The runs at tt, on the same draws:
+
+| summing mirror | offset sigma tt / ss -40 C | least level phase margin | least signal-path margin |
+|---|---|---|---|
+| 5/0.5 x 16 | 2.167 / 2.317 mV | 59.9 deg | 64.9 mV |
+| 5/0.5 x 24 | 2.054 mV at tt | 58.0 deg | 64.9 mV |
+| 5/0.5 x 32 | 1.966 mV at tt | 56.3 deg | 64.9 mV |
+| 5/0.75 x 16 | 1.784 / 1.916 mV | 56.5 deg | 64.9 mV |
+| 5/1 x 8 | 1.646 mV at tt | 56.0 deg | 6.6 mV, the mirror at ss 85 C |
+| 5/1 x 16 | 1.603 / 1.728 mV | 52.9 deg | 57.3 mV, the mirror at ss -40 C |
+
+The mirror is 5/1 x 16, the length of the first sizing. The phase margin it costs leaves the
+least level margin at 52.9 deg and the margin at 0.9 V at 57.8 deg (ff 85 C), the reference
+point's 53.0 and 57.9 deg.
+
 ## Result
 
 `sizing/linamp_prediction.txt` holds the figures. The prediction meets every target of the
-architecture's Budgets table at all five corners. The slew rate, a stretch row, stays at 45.7
-to 76.2 V/us on the rising edge against 100 V/us, as the architecture found for the reference
+architecture's Budgets table at all five corners. The slew rate, a stretch row, stays at 46.1
+to 77.3 V/us on the rising edge against 100 V/us, as the architecture found for the reference
 point. The planted faults are predicted as follows. The halved output pfet fails the
-bandwidth row at 1.5 V at four corners, where OUT stops 17 mV to 59 mV short, and the THD row
+bandwidth row at 1.5 V at four corners, where OUT stops short of the level, and the THD row
 only at ss 85 C. Opening the top compensation array fails phase margin at every corner. The
 shorted output fails the supply current and, by the fundamental rule, THD at every corner.
