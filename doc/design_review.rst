@@ -26,16 +26,20 @@ First review
      - blocker
      - The UGF formula carries the load factor and the output-gate capacitance, Gm comes
        from gm/ID tables, and the tails and lvt pairs are sized up.
-     - None yet. The sizing script (``sizing:gmid``) and the ``tian`` and ``acl`` benches
-       (``bench:tian``, ``bench:closed_loop_ac``) will bring it.
+     - The ``tian`` and ``acl`` benches hold the phase margin and bandwidth rows on the
+       schematic at every corner (``signoff run signoff/linamp.toml``: 58.04 deg at ff 85 C
+       and 63.96 MHz at 1.5 V, ss 85 C, the worst). ``agreement-ugf`` in
+       ``tests/agreement.test`` holds the bench's UGF at tt within 10 % of the sizing's
+       prediction. The rows after extraction come with the layout.
    * - 2
      - With a 400 uA output stage and about 20 dB of loop gain, THD at 5 MHz came out near
        -35 dBc, short of -40 dBc.
      - blocker
      - THD is budgeted as open-loop distortion over loop gain with 3 dB of margin, and the
        loop gain is bought with input Gm.
-     - None yet. The ``thd`` bench (``bench:thd``) and the sizing script's prediction will
-       bring it.
+     - The ``thd`` bench holds the THD row on the schematic at every corner (-44.85 dBc at
+       ss 85 C, the worst; -48.84 dBc at tt). ``agreement-thd`` holds it at tt within 3 dB of
+       the sizing's prediction. The row after extraction comes with the layout.
    * - 3
      - Without gm control the two input pairs hand over inside the THD swing, so Gm doubles
        near mid-supply and THD rose to about -31 dBc in a behavioural model.
@@ -84,16 +88,19 @@ First review
      - serious
      - ``acl`` measures at 0.3 V, 0.9 V and 1.5 V output. A fault that still passes stays
        a listed miss.
-     - None yet. The ``acl`` bench and the ``pfet_half_bandwidth`` fault
-       (``bench:closed_loop_ac``, ``fault:pfet_half_bandwidth``) will bring it.
+     - Partly. The ``acl`` bench measures at the three levels, and the sizing predicts the
+       halved pfet to fail the bandwidth row at 1.5 V at four corners. The
+       ``pfet_half_bandwidth`` fault (``fault:pfet_half_bandwidth``) comes with the layout.
    * - 9
      - With the output strapped to VDD a tiny leak left a fundamental of 0.16 uV, and
        ``fourier`` read -124 dBc, so the shorted-output fault could pass THD.
      - serious
      - The ``thd`` bench compares the fundamental with the input and prints
        ``thd_dbc = 0`` when it is more than 1 dB off.
-     - None yet. The ``thd`` bench and the ``out_short_thd`` fault (``bench:thd``,
-       ``fault:out_short_thd``) will bring it.
+     - Partly. The ``thd`` bench prints ``thd_dbc = 0`` by this rule, and
+       ``tests/benches.test`` and ``tests/sizing_measure.test`` check the rule each side of
+       1 dB. The sizing predicts the shorted output to fail THD this way at every corner. The
+       ``out_short_thd`` fault (``fault:out_short_thd``) comes with the layout.
    * - 10
      - Opening one of the two Miller arrays left 84 deg of phase margin in an ideal model,
        so the Miller-open fault may not fail phase margin.
@@ -142,8 +149,10 @@ because the amplifier and its benches are not built yet.
      - serious
      - ``acl`` must print ``bw_mhz = 0`` for any level where OUT is more than 10 mV from its
        target or the low-frequency gain is more than 0.5 dB from unity.
-     - None yet. The ``acl`` bench (``bench:closed_loop_ac``) will bring it, with a test
-       case on each side of both limits.
+     - The ``acl`` bench applies the rule (``benches/linamp/post.tcl``), and
+       ``tests/benches.test`` checks it on made-up sweeps 9.9 mV and 10.1 mV from the level
+       and 0.49 dB and 0.51 dB from unity. On the schematic OUT lies within 7.2 mV of every
+       level at every corner.
    * - S3
      - The start-up ratio reads 1 when both the ramp and the operating point find the
        zero-current state, so a dead reference passes the row.
@@ -158,7 +167,8 @@ Third review
 
 The third review simulated the first sizing whole, found the faults below, and changed the
 linear stage. The figures quoted here are those of ``sizing/linamp_prediction.txt`` as
-``make sizing`` wrote it for this change, at schematic level (no layout).
+``make sizing`` writes it, and of ``signoff run signoff/linamp.toml`` on the schematic (no
+layout), both from the change that drew the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -176,9 +186,10 @@ linear stage. The figures quoted here are those of ``sizing/linamp_prediction.tx
      - The closed-form model is gone. Every predicted figure is a transistor-level run of the
        whole amplifier under the benches' conditions, and only the reference resistor comes
        from a closed form (``doc/linamp_sizing.md``).
-     - Partly. ``make sizing`` runs the whole follower at the five corners. The comparison
-       with signoff's schematic benches at tt (UGF within 10 %, THD within 3 dB, phase margin
-       within 5 deg) comes with the schematic and its benches (``linamp:spec:*/schematic``).
+     - ``make sizing`` runs the whole follower at the five corners, and
+       ``tests/agreement.test`` compares its tt column with signoff's benches on the
+       schematic: supply current 1.0971 against 1.097 mA, UGF 112.61 against 112.7 MHz, phase
+       margin 64.69 against 64.7 deg, THD -48.84 against -48.8 dBc.
    * - T2
      - At ff 85 C the top summing source and its cascode did not fit above the output gate:
        the cascode had 0.095 V of VDS against 0.24 V of VDSAT, and the DC loop gain fell to
@@ -186,9 +197,9 @@ linear stage. The figures quoted here are those of ``sizing/linamp_prediction.tx
      - blocker
      - The output pfet runs at L 0.42 um with 19 fingers, and the cascode gate line is raised
        (its diode 9/2 x 3).
-     - The prediction's least signal-path saturation margin at 0.9 V, 69.3 mV (top summing
-       source, ff 85 C) against 50 mV, and its DC loop gain, 39.2 dB at ff 85 C against
-       38 dB. ``sizing-margin-separate`` in ``tests/sizing.test`` checks one margin against a
+     - The prediction's least signal-path saturation margin at 0.9 V, 57.3 mV (the summing
+       mirror at ss -40 C; the top summing source keeps 64.9 mV at ff 85 C) against 50 mV, and
+       its DC loop gain, 38.3 dB at ff 85 C against 38 dB. ``sizing-margin-separate`` in ``tests/sizing.test`` checks one margin against a
        separate operating point.
    * - T3
      - Miller capacitors from OUT to the gates slowed the loop at the ss corners and made the
@@ -196,32 +207,33 @@ linear stage. The figures quoted here are those of ``sizing/linamp_prediction.tx
      - blocker
      - Cascode Miller compensation: 1.2 pF from OUT to the top folding node and 1.0 pF to the
        bottom one.
-     - The prediction's THD (-45.1 dBc at ss 85 C, the worst) and phase margin at 0.9 V
-       (63.7 deg at ff 85 C, the least). Opening the top array is predicted to fail phase
-       margin at every corner (17.8 deg to 34.7 deg). signoff's ``tian`` and ``thd`` rows and
-       the ``miller_open_phase_margin`` fault come with the schematic and the layout.
+     - signoff's ``tian`` and ``thd`` rows on the schematic at every corner (58.04 deg at
+       ff 85 C and -44.85 dBc at ss 85 C, the worst). Opening the top array is predicted to
+       fail phase margin at every corner (13.0 deg to 29.8 deg). The
+       ``miller_open_phase_margin`` fault comes with the layout.
    * - T4
      - The constant-gm reference spread the bias from 0.70 to 1.38 of its tt value, which
        starved ss -40 C and put ff 85 C at the supply limit.
      - serious
      - A Vgs/R reference for every bias current.
      - The prediction's reference current over tt, 0.858 (ss 85 C) to 1.194 (ff -40 C)
-       against 0.85 to 1.2, and its supply current, 1.360 mA at ff 85 C against 1.45 mA.
+       against 0.85 to 1.2, and its supply current, 1.357 mA at ff 85 C against 1.45 mA
+       (1.366 mA from the ``op`` bench on the schematic).
    * - T5
      - The follower's common-mode swing cost 3 dB to 7 dB of THD through the p tail's output
        resistance and the gm control's undecoupled reference.
      - serious
      - The p tail is cascoded, and the gm control's reference carries 2 pF of MIM to VSS.
      - The prediction's THD cost of the common-mode swing, the follower against the pairs
-       held at 0.9 V, 1.16 dB at ss -40 C against 2 dB. ``sizing-thd-fourier`` checks the held
+       held at 0.9 V, 1.42 dB at ss -40 C against 2 dB. ``sizing-thd-fourier`` checks the held
        THD against ngspice's own ``fourier`` of the same run.
    * - T6
      - OUT stopped 20 mV short of 0.3 V at ff 85 C, because the top cascode fell into triode
        with the output pfet at its least current.
      - serious
      - The top summing sources run at L 1 um and the floating class-AB pfet at L 0.5 um.
-     - The prediction's OUT error and bandwidth at 0.3 V: 6.7 mV and 260.0 MHz at ff 85 C.
-       signoff's ``acl`` rows come with the schematic.
+     - The prediction's OUT error and bandwidth at 0.3 V, 7.2 mV and 253.4 MHz at ff 85 C,
+       and signoff's ``acl`` row on the schematic at every corner.
    * - T7
      - The start-up window of S3 (7.4 uA to 12.6 uA) would refuse a healthy reference at the
        corners where the first sizing put it.
@@ -249,20 +261,21 @@ Review of the changed linear stage
      - blocker
      - A damper of 766 ohm of res_high_po and 1.5 pF of MIM between the output gates, and
        0.2 pF from the n cascodes' gate line to VSS.
-     - The prediction's loop gain at every level from 0.3 V to 1.5 V: one 0 dB crossing
-       everywhere, at least 60.4 deg (ff -40 C, 1.0 V) and 6.55 dB (ff -40 C, 0.9 V). The
-       ``stability`` bench and the step-and-hold ripple runs (``bench:stability``,
-       ``linamp:spec:ripple``) will bring signoff's rows.
+     - The ``stability`` bench's rows on the schematic at every corner: one 0 dB crossing at
+       every level, at least 53.00 deg and 6.98 dB (ff -40 C), as the prediction (52.9 deg,
+       6.98 dB). The step-and-hold ripple runs (``linamp:spec:ripple``) come with the step
+       bench.
    * - U2
      - No planned bench would have seen U1: fourier looks only to the tenth harmonic, and the
        closed-loop and loop-gain benches ran at 0.9 V only.
      - serious
      - The THD reading is 0 where the residual past ten harmonics exceeds -50 dBc, and
        peaking is held at 3 dB or less.
-     - The prediction's residual (-55.0 dBc at ss 85 C, the worst) and peaking (1.22 dB at
-       ff -40 C, 0.9 V). ``measure-distortion-residual`` in ``tests/sizing_measure.test``
-       checks the rule with a 500 MHz tone each side of -50 dBc. signoff's rows come with the
-       ``thd`` and ``acl`` benches.
+     - The ``thd`` bench applies the residual rule and the ``peaking`` row holds the ``acl``
+       bench's peaking, 1.49 dB at ff -40 C, its most, on the schematic. The prediction's
+       residual is -54.9 dBc at ss -40 C, its worst. ``measure-distortion-residual`` in
+       ``tests/sizing_measure.test`` and the THD cases of ``tests/benches.test`` check the
+       rule with a 500 MHz tone each side of -50 dBc.
    * - U3
      - The two-pole mapping from overshoot to phase margin fails the healthy reference point,
        because cascode compensation makes a loop of more than two poles.

@@ -5,7 +5,8 @@ SKY130 1.8 V devices. One call of a primitive paints the layout into the Magic c
 edited and returns a description of it, with the pin positions that the next level routes to.
 Given a `views` folder, the same call also writes that cell's xschem symbol and schematic. The
 library is being proved on `linamp`, the class-AB linear stage of an envelope-tracking supply
-modulator on a 1.8 V supply. The amplifier is sized but not drawn yet.
+modulator on a 1.8 V supply. The amplifier is sized and drawn as a schematic of primitive
+cells, which signoff holds to the specification. Its layout is not drawn yet.
 
 ## What it needs
 
@@ -35,11 +36,14 @@ On a fresh machine, from the repository's root:
     make signoff    # build every layout and netlist from source, then signoff run on every configuration
     make test       # unit tests; the last line is 'N passed, N failed'
 
-`make check` runs the geometry checker alone. `make tables` regenerates the committed gm/ID
-tables (about a minute) and `make sizing` the linamp sizes and prediction (about 90 s).
+`make signoff` runs `signoff/primitives.toml` (every cell and every linamp part) and
+`signoff/linamp.toml` (the amplifier). `make check` runs the geometry checker alone.
+`make tables` regenerates the committed gm/ID tables (about a minute), `make sizing` the
+linamp sizes and prediction (about 90 s), `make schematic` the linamp top schematic and symbol
+from the parts' symbols, and `make linamp` the amplifier's netlist and bench decks.
 
-`.ci/run` installs what the job uses, runs both, checks that `make sizing` writes the committed
-sizes and prediction unchanged, and prints the open items.
+`.ci/run` installs what the job uses, runs both, checks that `make sizing` and
+`make schematic` write the committed files unchanged, and prints the open items.
 
 ## How a cell is built
 
@@ -249,7 +253,9 @@ channel, tap, contact and label shapes from the `.mag`. It checks:
   (`check/naive.tcl`).
 
 It prints a line per cell and per finding, and exits 1 on any finding, on a cell or `.ext` line
-it cannot read and on a device it cannot classify. Two planted faults of
+it cannot read and on a device it cannot classify. It judges the linamp parts as well. Two
+groups on one gate and source where neither is a diode, such as the summing mirror fed through
+its cascode, are matched sources, judged like a pair. Two planted faults of
 `signoff/primitives.toml` prove it: `tests/faults/swapped_unit.patch` draws the pairs A B A B,
 and `tests/faults/ring_side.patch` leaves every ring open at the top. drc and lvs pass on both,
 and the checker catches both.
@@ -357,25 +363,25 @@ and `decks/` (netlist and benches), `linamp_measure.tcl` (figures from the runs)
 `linamp_predict.tcl` and `linamp_report.tcl`.
 
 The prediction meets every target of the architecture's Budgets table at all five corners.
-The worst corner of each, from the run of `make sizing` committed with this change (82 s on
+The worst corner of each, from the run of `make sizing` committed with the schematic (92 s on
 2 cores):
 
 | figure | target | predicted, worst corner |
 |---|---|---|
-| supply current at 0.9 V | 1.45 mA or less | 1.360 mA, ff_hot |
+| supply current at 0.9 V | 1.45 mA or less | 1.357 mA, ff_hot |
 | reference current over tt | 0.85 to 1.2 | 0.858 ss_hot, 1.194 ff_cold |
-| least saturation margin, signal path | 50 mV or more | 69.3 mV, top summing source, ff_hot |
-| phase margin at 0.9 V | 55 deg or more | 63.7 deg, ff_hot |
-| DC loop gain | 38 dB or more | 39.2 dB, ff_hot |
-| least phase margin, gain margin, crossings over the levels | 50 deg, 6 dB, one | 60.4 deg and 6.55 dB at ff_cold, one |
-| closed-loop bandwidth, OUT within 10 mV | 60 MHz or more | 61.2 MHz at 1.5 V, ss_hot |
-| THD at 5 MHz, 1 Vpp | -43 dBc or better | -45.1 dBc, ss_hot |
-| residual past ten harmonics | -50 dBc or lower | -55.0 dBc, ss_hot |
-| THD cost of the common-mode swing | 2 dB or less | 1.16 dB, ss_cold |
-| offset sigma, 30 samples | 2 mV or less | 1.826 mV, ss_cold |
-| area estimate | 12,000 um2 or less | 6,849 um2 |
+| least saturation margin, signal path | 50 mV or more | 57.3 mV, summing mirror, ss_cold |
+| phase margin at 0.9 V | 55 deg or more | 57.8 deg, ff_hot |
+| DC loop gain | 38 dB or more | 38.3 dB, ff_hot |
+| least phase margin, gain margin, crossings over the levels | 50 deg, 6 dB, one | 52.9 deg and 6.98 dB at ff_cold, one |
+| closed-loop bandwidth, OUT within 10 mV | 60 MHz or more | 64.1 MHz at 1.5 V, ss_hot |
+| THD at 5 MHz, 1 Vpp | -43 dBc or better | -44.8 dBc, ss_hot |
+| residual past ten harmonics | -50 dBc or lower | -54.9 dBc, ss_cold |
+| THD cost of the common-mode swing | 2 dB or less | 1.42 dB, ss_cold |
+| offset sigma, 30 samples | 2 mV or less | 1.728 mV, ss_cold |
+| area estimate | 12,000 um2 or less | 6,967 um2 |
 
-The slew rate, a stretch row, is 45.7 V/us on the rising edge at ss_hot against 100 V/us.
+The slew rate, a stretch row, is 46.1 V/us on the rising edge at ss_hot against 100 V/us.
 Halving the output pfet is predicted to fail the bandwidth row at 1.5 V at four corners and the
 THD row at ss_hot, opening the top compensation array to fail phase margin at every corner, and
 the shorted output to fail the supply current and THD at every corner.
@@ -383,16 +389,77 @@ the shorted output to fail the supply current and THD at every corner.
 `tests/sizing.test` checks the sizing steps, the run readers and each target row on its bar
 and just past it, and runs the amplifier at tt for the figures that signoff will not
 simulate: the top summing source's saturation margin equals a separate operating point's
-(91.2 mV), the held-common-mode THD of the prediction's DFT equals ngspice's own `fourier` of
-the same run (-49.87 dBc both), the slew equals the one from the step's 20 % and 80 % crossings
+(87.5 mV), the held-common-mode THD of the prediction's DFT equals ngspice's own `fourier` of
+the same run (-49.63 dBc both), the slew equals the one from the step's 20 % and 80 % crossings
 found in the test, and the p tail's footprint (1126 um2) is within 4 % of the same fingers
 drawn by `fet_array` in four rows (1167 um2). `tests/sizing_measure.test` checks the loop, THD,
 rule S2 and slew arithmetic on made-up data with known answers.
 
+## The amplifier
+
+`blocks/linamp/parts.tcl` turns `blocks/linamp/sizes.tcl` into one primitive cell per
+function, 53 in all: the input pairs, the summing mirror and the tracking sources as
+common-centroid pairs, the gm control's n-tail mirror as a mirror, every other transistor as a
+`fet_array`, the compensation, damper and decoupling capacitors as MIM arrays and the reference
+resistor, the gm control's divider and the damper resistor as ladders. `make parts` writes
+their cell files to `build/parts/` and builds them as the library's cells are built, and every
+part is a cell of `signoff/primitives.toml`. A resize touches `sizes.tcl` only. In three pairs
+two terminals share a net (the mirror's two gates, a source on its body net), which `diffpair`
+leaves as separate labelled pieces, so those ports are `joined` there: the amplifier's level
+will join them.
+
+`blocks/linamp/linamp.sch` places every part's symbol with its pins labelled by their nets, and
+`linamp.sym` has the pins VDD, VSS, INP, INN and OUT. Both are written by
+`blocks/linamp/schematic.tcl` (`make schematic`) and committed. xschem netlists the schematic to
+`build/spice/linamp.spice`, which at tt draws 1.0971 mA against the sizing's 1.097 mA.
+
+The benches are drawn in xschem under `benches/linamp/` around `linamp.sym`, with the follower
+and load of the specification, and `make linamp` netlists them to `build/benches/linamp/`.
+`benches/linamp/post.tcl` reads what each run wrote and prints its figures with the tested
+arithmetic of `sizing/linamp_measure.tcl`.
+
+| bench | figures |
+|---|---|
+| `op` | `iq_ma` |
+| `tian` | `pm_deg`, `ugf_mhz`, `gain_margin_db`, `dc_loop_gain_db` at 0.9 V, by Tian's double injection |
+| `stability` | `level_pm_deg`, `level_gain_margin_db`, `level_crossings` over every level from 0.3 V to 1.5 V in 0.1 V steps |
+| `acl` | `bw_mhz` at 0.3, 0.9 and 1.5 V under rule S2, `peaking_db` |
+| `thd` | `thd_dbc` under the fundamental and residual rules, `fund_db`, `residual_dbc`, `branch_min_ratio` |
+
+`signoff/linamp.toml` includes the locked limits and adds the project's rows: the least phase
+margin over the levels (50 deg or more), the least gain margin (6 dB or more), the most 0 dB
+crossings (at most one), the peaking (3 dB or less), and the rows of benches still to come
+(`gm_ratio`, `branch_min_ratio`, `crosscheck_bandwidth`, `crosscheck_phase_margin`, `ripple`).
+With no layout, signoff holds every row on the schematic (items `ROW/schematic`). The worst
+corner of each from `signoff run signoff/linamp.toml`, run on the change that drew the schematic:
+
+| row | limit | schematic, worst corner |
+|---|---|---|
+| quiescent current | 1.5 mA | 1.366 mA, ff_hot |
+| phase margin at 0.9 V | 50 deg | 58.04 deg, ff_hot |
+| closed-loop bandwidth | 40 MHz | 63.96 MHz at 1.5 V, ss_hot |
+| THD at 5 MHz, 1 Vpp | -40 dBc | -44.85 dBc, ss_hot |
+| least level phase margin | 50 deg | 53.00 deg, ff_cold |
+| least level gain margin | 6 dB | 6.98 dB, ff_cold |
+| most 0 dB crossings | 1 | 1 |
+| peaking | 3 dB | 1.49 dB, ff_cold |
+
+`tests/agreement.test` runs the `op`, `tian` and `thd` benches at tt and holds the sizing's
+prediction to them: supply current within 3 %, UGF within 10 %, phase margin within 5 deg and
+THD within 3 dB (1.0971 against 1.097 mA, 112.61 against 112.7 MHz, 64.69 against 64.7 deg,
+-48.84 against -48.8 dBc). `tests/benches.test` checks `post.tcl` on made-up runs and compares
+the Tian probe at tt with the same loop broken by a 1 kH inductor and driven through 1 F:
+64.69 against 65.29 deg of phase margin.
+
+The `thd` bench's `branch_min_ratio` reads the right output cascode by its schematic device,
+which an extracted netlist will not have. The bench decks also carry xschem's copies of the
+parts' subcircuits, which ngspice reports as redefinitions of the ones signoff supplies.
+
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
-primitives sign off and the amplifier is sized, and what remains open is the amplifier's
-schematic, layout, benches and views. The reasons of the amplifier's rows carry the sizing
+primitives and the amplifier's parts sign off, the schematic holds every row whose bench
+exists, and what remains open is the amplifier's layout, its other benches, its faults and
+its views. The reasons of the amplifier's rows carry the sizing
 prediction's worst figures. The design review and its follow-up are tracked in
 `doc/design_review.rst`.
