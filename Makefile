@@ -41,14 +41,16 @@ parts: $(PARTS:%=$(BUILD)/mag/%.mag) $(PARTS:%=$(BUILD)/spice/%.spice)
 schematic: $(PARTS:%=$(BUILD)/xschem/%.sym)
 	tclsh blocks/linamp/schematic.tcl $(BUILD)/xschem blocks/linamp
 
-# linamp's netlist from its schematic and the parts', and the bench decks around it
+# linamp's netlist from its schematic and the parts', and the bench decks around it. The
+# netlist is xschem's simulation form, which gives each device its junctions and the mult
+# that the kit's mismatch scales by; LVS reads it as well.
 linamp: $(LINAMP) $(DECKS)
 
 $(LINAMP): blocks/linamp/linamp.sch blocks/linamp/linamp.sym $(PARTS:%=$(BUILD)/xschem/%.sch) $(PARTS:%=$(BUILD)/xschem/%.sym)
 	@mkdir -p $(BUILD)/spice $(HOME)/.xschem
 	@rm -f $@
 	XSCHEM_USER_LIBRARY_PATH=$(SYMBOLS) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
-	  --tcl 'set undo_type memory; set top_is_subckt 1; set lvs_netlist 1' \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
 	  -o $(abspath $(BUILD)/spice) $< >$(BUILD)/spice/linamp.log 2>&1 || true
 	@test -s $@ || { cat $(BUILD)/spice/linamp.log; echo "no netlist for linamp"; exit 1; }
 

@@ -27,8 +27,8 @@ First review
      - The UGF formula carries the load factor and the output-gate capacitance, Gm comes
        from gm/ID tables, and the tails and lvt pairs are sized up.
      - The ``tian`` and ``acl`` benches hold the phase margin and bandwidth rows on the
-       schematic at every corner (``signoff run signoff/linamp.toml``: 58.04 deg at ff 85 C
-       and 63.96 MHz at 1.5 V, ss 85 C, the worst). ``agreement-ugf`` in
+       schematic at every corner (``signoff run signoff/linamp.toml``: 58.31 deg at ff -40 C
+       and 62.10 MHz at 1.5 V, ss 85 C, the worst). ``agreement-ugf`` in
        ``tests/agreement.test`` holds the bench's UGF at tt within 10 % of the sizing's
        prediction. The rows after extraction come with the layout.
    * - 2
@@ -37,8 +37,8 @@ First review
      - blocker
      - THD is budgeted as open-loop distortion over loop gain with 3 dB of margin, and the
        loop gain is bought with input Gm.
-     - The ``thd`` bench holds the THD row on the schematic at every corner (-44.85 dBc at
-       ss 85 C, the worst; -48.84 dBc at tt). ``agreement-thd`` holds it at tt within 3 dB of
+     - The ``thd`` bench holds the THD row on the schematic at every corner (-44.41 dBc at
+       ss 85 C, the worst; -48.39 dBc at tt). ``agreement-thd`` holds it at tt within 3 dB of
        the sizing's prediction. The row after extraction comes with the layout.
    * - 3
      - Without gm control the two input pairs hand over inside the THD swing, so Gm doubles
@@ -53,15 +53,19 @@ First review
      - blocker
      - Branches of about 80 uA at tt with summing sources near 130 uA, and slew taken as
        the smaller current over both Miller capacitors.
-     - None yet. The ``thd`` bench's ``branch_min_ratio`` row and the ``step`` bench
-       (``linamp:spec:branch_min_ratio``, ``bench:step``) will bring it.
+     - The ``thd`` bench prints the least branch current in the sine over its quiescent
+       value (0.83 to 0.89 over the corners on the schematic), and the ``icmr`` bench's
+       ``branch_min_ratio`` row holds the least over the common-mode sweep at 0.75 or more
+       (0.952 at ff 85 C, its least). ``tests/step.test`` holds the rising slew at tt
+       (55.84 V/us) to 0.45 to 0.70 of the p tail's current into both compensation arrays.
    * - 5
      - A constant-gm reference without its start-up device still solves to the live state
        at DC but stays dead on a slow supply ramp, and no bench would notice.
      - serious
      - A ``startup`` bench with 1 us and 100 us ramps and a locked ``startup`` row.
-     - None yet. The ``startup`` bench and the ``no_startup`` fault (``bench:startup``,
-       ``fault:no_startup``) will bring it.
+     - The ``startup`` bench holds the locked row on the schematic at every corner (0.9944
+       to 1.0083), with both ramps and a release from a reference held dead. The
+       ``no_startup`` fault of ``signoff/linamp.toml`` is caught; see U4.
    * - 6
      - An alternating D A B A B D mirror leaves the A and B centroids one unit apart, so
        every correct mirror would fail the centroid check.
@@ -114,8 +118,9 @@ First review
      - minor
      - A piecewise rule: within 5 deg where the overshoot is 1 % or more, otherwise the
        probe must read 70 deg or more. reltol is 1e-5.
-     - None yet. The ``crosscheck`` bench and the tests of its arithmetic
-       (``crosscheck:bandwidth``, ``crosscheck:phase_margin``) will bring it.
+     - Replaced by the transform rule of U3, which compares overshoots without a phase
+       margin reading; reltol is 1e-5 in the ``step`` and ``crosscheck`` benches. The rule
+       of this row is not built.
 
 Second review
 -------------
@@ -141,8 +146,9 @@ because the amplifier and its benches are not built yet.
      - Each summing source must carry 80 uA plus half of the steered nfet tail, so that the
        branch current stays near 80 uA over the input range. To be checked from 0.4 V to
        1.4 V input at every corner.
-     - None yet. The ``thd`` bench's ``branch_min_ratio`` row and a branch-current sweep over
-       the input range (``linamp:spec:branch_min_ratio``) will bring it.
+     - The ``icmr`` bench sweeps the common mode from 0.3 V to 1.5 V, and its
+       ``branch_min_ratio`` row holds the least right branch current from 0.4 V to 1.4 V over
+       its value at 0.9 V at 0.75 or more: 0.952 at ff 85 C, its least, on the schematic.
    * - S2
      - The bandwidth row can pass while the output stops short of 0.3 V or 1.5 V, because
        the -3 dB point is taken against a closed-loop gain that is no longer unity.
@@ -159,8 +165,10 @@ because the amplifier and its benches are not built yet.
      - serious
      - The operating point is steered to the live state with a nodeset, and the bench
        prints ``bias_ratio = 0`` unless the reference current lies within 7.4 uA to 12.6 uA.
-     - None yet. The ``startup`` bench and the ``no_startup`` fault (``bench:startup``,
-       ``fault:no_startup``) will bring it.
+     - The ``startup`` bench steers its operating point with a nodeset, and every operating
+       point landed live, with and without the nodeset, so these runs cannot show that the
+       nodeset steers. The ratio prints 0 outside the window of T7, and
+       ``tests/startup.test`` checks its edges and a dead reference.
 
 Third review
 ------------
@@ -188,8 +196,8 @@ layout), both from the change that drew the schematic.
        from a closed form (``doc/linamp_sizing.md``).
      - ``make sizing`` runs the whole follower at the five corners, and
        ``tests/agreement.test`` compares its tt column with signoff's benches on the
-       schematic: supply current 1.0971 against 1.097 mA, UGF 112.61 against 112.7 MHz, phase
-       margin 64.69 against 64.7 deg, THD -48.84 against -48.8 dBc.
+       schematic: supply current 1.0971 against 1.097 mA, UGF 111.41 against 111.5 MHz, phase
+       margin 65.09 against 65.1 deg, THD -48.39 against -48.3 dBc.
    * - T2
      - At ff 85 C the top summing source and its cascode did not fit above the output gate:
        the cascode had 0.095 V of VDS against 0.24 V of VDSAT, and the DC loop gain fell to
@@ -207,9 +215,9 @@ layout), both from the change that drew the schematic.
      - blocker
      - Cascode Miller compensation: 1.2 pF from OUT to the top folding node and 1.0 pF to the
        bottom one.
-     - signoff's ``tian`` and ``thd`` rows on the schematic at every corner (58.04 deg at
-       ff 85 C and -44.85 dBc at ss 85 C, the worst). Opening the top array is predicted to
-       fail phase margin at every corner (13.0 deg to 29.8 deg). The
+     - signoff's ``tian`` and ``thd`` rows on the schematic at every corner (58.31 deg at
+       ff -40 C and -44.41 dBc at ss 85 C, the worst). Opening the top array is predicted to
+       fail phase margin at every corner (9.8 deg to 26.5 deg). The
        ``miller_open_phase_margin`` fault comes with the layout.
    * - T4
      - The constant-gm reference spread the bias from 0.70 to 1.38 of its tt value, which
@@ -225,23 +233,23 @@ layout), both from the change that drew the schematic.
      - serious
      - The p tail is cascoded, and the gm control's reference carries 2 pF of MIM to VSS.
      - The prediction's THD cost of the common-mode swing, the follower against the pairs
-       held at 0.9 V, 1.42 dB at ss -40 C against 2 dB. ``sizing-thd-fourier`` checks the held
+       held at 0.9 V, 1.60 dB at ss -40 C against 2 dB. ``sizing-thd-fourier`` checks the held
        THD against ngspice's own ``fourier`` of the same run.
    * - T6
      - OUT stopped 20 mV short of 0.3 V at ff 85 C, because the top cascode fell into triode
        with the output pfet at its least current.
      - serious
      - The top summing sources run at L 1 um and the floating class-AB pfet at L 0.5 um.
-     - The prediction's OUT error and bandwidth at 0.3 V, 7.2 mV and 253.4 MHz at ff 85 C,
+     - The prediction's OUT error and bandwidth at 0.3 V, 7.2 mV and 263.3 MHz at ff 85 C,
        and signoff's ``acl`` row on the schematic at every corner.
    * - T7
      - The start-up window of S3 (7.4 uA to 12.6 uA) would refuse a healthy reference at the
        corners where the first sizing put it.
      - serious
      - The window is 0.5 to 2 times the tt design current.
-     - None yet. The ``startup`` bench and the ``no_startup`` fault (``bench:startup``,
-       ``fault:no_startup``) will bring it. The prediction puts the reference at 9.86 uA to
-       13.71 uA against 11.49 uA at tt, inside that window.
+     - The ``startup`` bench prints 0 unless the reference current lies within 5.75 uA to
+       23 uA; ``tests/startup.test`` checks both edges. The schematic puts the reference at
+       9.86 uA (ss 85 C) to 13.72 uA (ff -40 C), inside that window.
 
 Review of the changed linear stage
 ----------------------------------
@@ -262,9 +270,9 @@ Review of the changed linear stage
      - A damper of 766 ohm of res_high_po and 1.5 pF of MIM between the output gates, and
        0.2 pF from the n cascodes' gate line to VSS.
      - The ``stability`` bench's rows on the schematic at every corner: one 0 dB crossing at
-       every level, at least 53.00 deg and 6.98 dB (ff -40 C), as the prediction (52.9 deg,
-       6.98 dB). The step-and-hold ripple runs (``linamp:spec:ripple``) come with the step
-       bench.
+       every level, at least 53.56 deg and 6.50 dB (ff -40 C), as the prediction (53.5 deg,
+       6.50 dB). The ``step`` bench's ripple row holds 20 mV steps held at 0.42 V and 0.62 V
+       at 1 mV or less (0.0105 mV at ss 85 C, its most).
    * - U2
      - No planned bench would have seen U1: fourier looks only to the tenth harmonic, and the
        closed-loop and loop-gain benches ran at 0.9 V only.
@@ -272,8 +280,8 @@ Review of the changed linear stage
      - The THD reading is 0 where the residual past ten harmonics exceeds -50 dBc, and
        peaking is held at 3 dB or less.
      - The ``thd`` bench applies the residual rule and the ``peaking`` row holds the ``acl``
-       bench's peaking, 1.49 dB at ff -40 C, its most, on the schematic. The prediction's
-       residual is -54.9 dBc at ss -40 C, its worst. ``measure-distortion-residual`` in
+       bench's peaking, 1.91 dB at ff -40 C, its most, on the schematic. The prediction's
+       residual is -54.2 dBc at ss -40 C, its worst. ``measure-distortion-residual`` in
        ``tests/sizing_measure.test`` and the THD cases of ``tests/benches.test`` check the
        rule with a 500 MHz tone each side of -50 dBc.
    * - U3
@@ -281,14 +289,24 @@ Review of the changed linear stage
        because cascode compensation makes a loop of more than two poles.
      - serious
      - The cross-check transforms the measured responses numerically instead.
-     - None yet. The ``crosscheck`` bench (``crosscheck:bandwidth``,
-       ``crosscheck:phase_margin``) will bring it.
+     - The ``crosscheck`` bench, with ``tests/step.test`` checking the transform on a two-pole
+       response. The rise-time ratio meets its row at every corner (0.936 to 0.958), but the
+       overshoot that T / (1 + T) implies at ff 85 C (15.18 %) is 3.31 points over the step's
+       (11.87 %), so ``crosscheck_phase_margin`` misses there and stands in pending. The
+       closed-loop AC from INP implies 12.42 %: the follower has a path from its input that
+       the loop gain does not hold.
    * - U4
      - The ``no_startup`` fault passes both supply ramps, because the reference leaves its dead
        state by itself on a ramp.
      - serious
      - The start-up bench adds a reference held dead at full supply and then released.
-     - None yet. The ``startup`` bench and the ``no_startup`` fault will bring it.
+     - The ``startup`` bench's release case, and the ``no_startup`` fault of
+       ``signoff/linamp.toml``, which takes the start-up branch out of the schematic. Without
+       the branch both ramps still start the reference at every corner, and the release
+       case reads 0 at tt, ss 85 C, ss -40 C and ff -40 C. At ff 85 C the released reference
+       comes up by itself from leakage in about 0.5 us, so the plan's "stays dead without the
+       branch" does not hold there in these models. The branch's own current once live
+       (up to 2 uA) is not measured.
    * - U5
      - Two budget rows were quoted as met at 22.97 dB against 23 dB and at 50.2 deg on a
        coarse grid.

@@ -229,7 +229,14 @@ proc tarsel::views::instance_values {class checked} {
             # Fingers are written as parallel one-finger devices, the form the layout extracts
             # to. The kit bins its models on the instance W, so a total W with nf above 1 can
             # fall in a bin whose parameters fail ngspice's checks (nfet_01v8 L=1 W=4 nf=2 does).
-            return [list L [number $L] W [number [expr {$W / $nf}]] nf 1 mult $nf]
+            # Each finger owns half of the contacted source and drain columns it shares with
+            # its neighbours, where the kit's symbol would give it a whole column of each.
+            set finger [expr {$W / $nf}]
+            return [list L [number $L] W [number $finger] nf 1 \
+                ad [number [expr {0.145 * $finger}]] as [number [expr {0.145 * $finger}]] \
+                pd [number [expr {$finger + 0.29}]] ps [number [expr {$finger + 0.29}]] \
+                nrd [number [expr {0.145 / $finger}]] nrs [number [expr {0.145 / $finger}]] \
+                mult $nf]
         }
         cap {
             return [list W [number $W] L [number $L] MF $mult]

@@ -59,11 +59,23 @@ proc linamp::header {corner {mismatch 0}} {
     return [join $lines \n]
 }
 
-# Netlist text of the entries: nf one-finger devices, whose mismatch the kit scales by mult
+# Netlist text of the entries: nf one-finger devices, whose mismatch the kit scales by mult.
+# Each finger owns half of the contacted source and drain columns it shares with its
+# neighbours, as lib/views.tcl writes it, so that the prediction and the schematic's netlist
+# hold the same junctions.
 
 proc linamp::device_text {entry} {
     dict with entry {}
-    return "sky130_fd_pr__$device W=$w L=$l nf=1 mult=$nf m=$nf"
+    set junction [views_number [expr {0.145 * $w}]]
+    set perimeter [views_number [expr {$w + 0.29}]]
+    set squares [views_number [expr {0.145 / $w}]]
+    return "sky130_fd_pr__$device W=$w L=$l nf=1 ad=$junction as=$junction pd=$perimeter\
+        ps=$perimeter nrd=$squares nrs=$squares sa=0 sb=0 sd=0 mult=$nf m=$nf"
+}
+
+# Shortest decimal of four places, as the views write their numbers
+proc linamp::views_number {value} {
+    return [string trimright [string trimright [format %.4f $value] 0] .]
 }
 
 proc linamp::ladder_text {prefix top bottom entry {tap_node ""}} {

@@ -2,8 +2,10 @@
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 source [file join $root sizing linamp_measure.tcl]
+source [file join [file dirname [file normalize [info script]]] run_files.tcl]
 
 namespace eval post {
+    namespace import ::run_files::*
     variable modes {tian stability acl thd}
     variable loop_levels {0.3 0.4 0.5 0.6 0.7 0.8 0.9 1.0 1.1 1.2 1.3 1.4 1.5}
     variable acl_levels {0.3 0.9 1.5}
@@ -14,28 +16,6 @@ namespace eval post {
 
 proc post::tag {level} {
     return [string map {. p} $level]
-}
-
-proc post::folder {} {
-    global env
-    if {![info exists env(SIGNOFF_DIR)] || $env(SIGNOFF_DIR) eq ""} {
-        error "SIGNOFF_DIR is not set"
-    }
-    if {![file isdirectory $env(SIGNOFF_DIR)]} {
-        error "SIGNOFF_DIR $env(SIGNOFF_DIR) is no folder"
-    }
-    return $env(SIGNOFF_DIR)
-}
-
-proc post::run_log {} {
-    set path [file join [folder] run.log]
-    if {![file isfile $path] || ![file readable $path]} {
-        error "no readable run log $path"
-    }
-    set handle [open $path]
-    set text [read $handle]
-    close $handle
-    return $text
 }
 
 proc post::table {file names} {

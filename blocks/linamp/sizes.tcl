@@ -16,7 +16,7 @@ set sizes {
     casc_p_gen {device pfet_01v8_lvt w 9 l 2 nf 3}
     casc_p_gen_sink {device nfet_01v8 w 5 l 1 nf 1}
     comp_bottom {device cap_mim_m3_1 unit 22.21 units 1 value_pf 1.000}
-    comp_top {device cap_mim_m3_1 unit 24.34 units 1 value_pf 1.200}
+    comp_top {device cap_mim_m3_1 unit 25.35 units 1 value_pf 1.301}
     damper_cap {device cap_mim_m3_1 unit 27.24 units 1 value_pf 1.500}
     damper_res {device res_high_po_1p41 segments 2 length 0.51 value_ohm 791}
     gm_diode {device nfet_01v8 w 2.5 l 0.5 nf 20}

@@ -1,0 +1,34 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {linamp follower at 0.9 V: input offset under the kit's mismatch, one sample a run} -400 -120 0 0 0.4 0.4 {}
+C {linamp.sym} 0 0 0 0 {name=xdut}
+C {lab_pin.sym} -80 0 0 0 {name=l1 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -80 20 0 0 {name=l2 sig_type=std_logic lab=0}
+C {lab_pin.sym} -80 40 0 0 {name=l3 sig_type=std_logic lab=INP}
+C {lab_pin.sym} 80 0 0 1 {name=l4 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 80 20 0 1 {name=l5 sig_type=std_logic lab=OUT}
+C {vsource.sym} -400 300 0 0 {name=Vdd value=\{vdd\} savecurrent=false}
+C {lab_pin.sym} -400 270 0 0 {name=l6 sig_type=std_logic lab=VDD}
+C {lab_pin.sym} -400 330 0 0 {name=l7 sig_type=std_logic lab=0}
+C {vsource.sym} -280 300 0 0 {name=Vin value=0.9 savecurrent=false}
+C {lab_pin.sym} -280 270 0 0 {name=l8 sig_type=std_logic lab=INP}
+C {lab_pin.sym} -280 330 0 0 {name=l9 sig_type=std_logic lab=0}
+C {vsource.sym} -160 300 0 0 {name=Vmid value=0.9 savecurrent=false}
+C {lab_pin.sym} -160 270 0 0 {name=l10 sig_type=std_logic lab=MID}
+C {lab_pin.sym} -160 330 0 0 {name=l11 sig_type=std_logic lab=0}
+C {res.sym} 160 300 0 0 {name=Rload value=200 footprint=1206 device=resistor m=1}
+C {lab_pin.sym} 160 270 0 1 {name=l12 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 160 330 0 1 {name=l13 sig_type=std_logic lab=MID}
+C {capa.sym} 280 300 0 0 {name=Cload m=1 value=10p footprint=1206 device="ceramic capacitor"}
+C {lab_pin.sym} 280 270 0 1 {name=l14 sig_type=std_logic lab=OUT}
+C {lab_pin.sym} 280 330 0 1 {name=l15 sig_type=std_logic lab=0}
+C {code_shown.sym} -400 450 0 0 {name=control only_toplevel=false value=".control
+set num_threads=1
+op
+let vos_mv = (v(out) - v(inp)) * 1e3
+print vos_mv
+.endc"}

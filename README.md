@@ -181,6 +181,15 @@ finger count), the form the layout extracts to. The kit bins its models on the i
 and a total `W` with `nf` above 1 can fall in a bin that ngspice refuses (nfet_01v8 with
 `L=1 W=4 nf=2` stops with a negative Dsub).
 
+Each finger is also given half of the contacted source and drain columns that it shares with
+its neighbours: 0.145 W um2 of junction and W + 0.29 um of perimeter a side. The kit's symbol
+would count a whole unshared column of each. The cells' netlists are xschem's LVS form, which
+leaves these out, but `build/spice/linamp.spice` is its simulation form, which keeps them and
+also writes `mult`. The kit scales a device's mismatch by `mult`, not by `m`, so in the LVS
+form a device of 16 fingers mismatches like one finger: the amplifier's offset sigma read
+7.0 mV at tt in that form, against 1.32 mV in the simulation form, and signoff's LVS accepts
+both.
+
 ## Cells
 
 Every cell passes drc, lvs and pex in `signoff run signoff/primitives.toml` (the
@@ -363,25 +372,25 @@ and `decks/` (netlist and benches), `linamp_measure.tcl` (figures from the runs)
 `linamp_predict.tcl` and `linamp_report.tcl`.
 
 The prediction meets every target of the architecture's Budgets table at all five corners.
-The worst corner of each, from the run of `make sizing` committed with the schematic (92 s on
-2 cores):
+The worst corner of each, from the run of `make sizing` committed with the last benches (about
+90 s on 2 cores):
 
 | figure | target | predicted, worst corner |
 |---|---|---|
 | supply current at 0.9 V | 1.45 mA or less | 1.357 mA, ff_hot |
 | reference current over tt | 0.85 to 1.2 | 0.858 ss_hot, 1.194 ff_cold |
 | least saturation margin, signal path | 50 mV or more | 57.3 mV, summing mirror, ss_cold |
-| phase margin at 0.9 V | 55 deg or more | 57.8 deg, ff_hot |
+| phase margin at 0.9 V | 55 deg or more | 58.2 deg, ff_cold |
 | DC loop gain | 38 dB or more | 38.3 dB, ff_hot |
-| least phase margin, gain margin, crossings over the levels | 50 deg, 6 dB, one | 52.9 deg and 6.98 dB at ff_cold, one |
-| closed-loop bandwidth, OUT within 10 mV | 60 MHz or more | 64.1 MHz at 1.5 V, ss_hot |
-| THD at 5 MHz, 1 Vpp | -43 dBc or better | -44.8 dBc, ss_hot |
-| residual past ten harmonics | -50 dBc or lower | -54.9 dBc, ss_cold |
-| THD cost of the common-mode swing | 2 dB or less | 1.42 dB, ss_cold |
+| least phase margin, gain margin, crossings over the levels | 50 deg, 6 dB, one | 53.5 deg and 6.50 dB at ff_cold, one |
+| closed-loop bandwidth, OUT within 10 mV | 60 MHz or more | 62.2 MHz at 1.5 V, ss_hot |
+| THD at 5 MHz, 1 Vpp | -43 dBc or better | -44.4 dBc, ss_hot |
+| residual past ten harmonics | -50 dBc or lower | -54.2 dBc, ss_cold |
+| THD cost of the common-mode swing | 2 dB or less | 1.60 dB, ss_cold |
 | offset sigma, 30 samples | 2 mV or less | 1.728 mV, ss_cold |
 | area estimate | 12,000 um2 or less | 6,967 um2 |
 
-The slew rate, a stretch row, is 46.1 V/us on the rising edge at ss_hot against 100 V/us.
+The slew rate, a stretch row, is 43.7 V/us on the rising edge at ss_hot against 100 V/us.
 Halving the output pfet is predicted to fail the bandwidth row at 1.5 V at four corners and the
 THD row at ss_hot, opening the top compensation array to fail phase margin at every corner, and
 the shorted output to fail the supply current and THD at every corner.
@@ -390,7 +399,7 @@ the shorted output to fail the supply current and THD at every corner.
 and just past it, and runs the amplifier at tt for the figures that signoff will not
 simulate: the top summing source's saturation margin equals a separate operating point's
 (87.5 mV), the held-common-mode THD of the prediction's DFT equals ngspice's own `fourier` of
-the same run (-49.63 dBc both), the slew equals the one from the step's 20 % and 80 % crossings
+the same run (-49.32 dBc both), the slew equals the one from the step's 20 % and 80 % crossings
 found in the test, and the p tail's footprint (1126 um2) is within 4 % of the same fingers
 drawn by `fet_array` in four rows (1167 um2). `tests/sizing_measure.test` checks the loop, THD,
 rule S2 and slew arithmetic on made-up data with known answers.
@@ -411,55 +420,90 @@ will join them.
 `blocks/linamp/linamp.sch` places every part's symbol with its pins labelled by their nets, and
 `linamp.sym` has the pins VDD, VSS, INP, INN and OUT. Both are written by
 `blocks/linamp/schematic.tcl` (`make schematic`) and committed. xschem netlists the schematic to
-`build/spice/linamp.spice`, which at tt draws 1.0971 mA against the sizing's 1.097 mA.
+`build/spice/linamp.spice`, which at tt draws 1.0971 mA as the sizing predicts.
 
 The benches are drawn in xschem under `benches/linamp/` around `linamp.sym`, with the follower
 and load of the specification, and `make linamp` netlists them to `build/benches/linamp/`.
-`benches/linamp/post.tcl` reads what each run wrote and prints its figures with the tested
-arithmetic of `sizing/linamp_measure.tcl`.
+Post scripts (`benches/linamp/post*.tcl`) read what each run wrote and print its figures,
+mostly with the tested arithmetic of `sizing/linamp_measure.tcl`.
 
 | bench | figures |
 |---|---|
 | `op` | `iq_ma` |
+| `offset` | `vos_mv`, one mismatch sample a run; signoff runs 30 at every corner |
 | `tian` | `pm_deg`, `ugf_mhz`, `gain_margin_db`, `dc_loop_gain_db` at 0.9 V, by Tian's double injection |
 | `stability` | `level_pm_deg`, `level_gain_margin_db`, `level_crossings` over every level from 0.3 V to 1.5 V in 0.1 V steps |
 | `acl` | `bw_mhz` at 0.3, 0.9 and 1.5 V under rule S2, `peaking_db` |
 | `thd` | `thd_dbc` under the fundamental and residual rules, `fund_db`, `residual_dbc`, `branch_min_ratio` |
+| `step` | `slew_vus` (the slower edge of 0.4 V to 1.4 V and back, 20 % to 80 %), `rise_ns` and `overshoot_pct` of a 20 mV step, `ripple_mv` of 20 mV steps held at 0.42 V and 0.62 V |
+| `crosscheck` | `pm_agreement` and `bw_ratio`: the step that T / (1 + T) and the closed-loop AC imply, transformed numerically (`benches/linamp/transform.tcl`), against the 20 mV step |
+| `startup` | `bias_ratio` after 1 us and 100 us supply ramps and after a release from a reference held dead at full supply |
+| `icmr` | `gm_ratio`, `overlap_mv` and `branch_min_ratio` over a common-mode sweep of the follower |
+
+Each large step of `step` runs from its own operating point, because the gm control's
+reference recovers from each edge with a time constant of about 0.2 us. The `startup` bench
+holds the reference dead with bench switches on the labelled nets X, NA, VBP and VBN, and
+reads the reference current through a replica of its ladder driven from X, so that it will
+still work on an extracted netlist. The `no_startup` fault takes the start-up branch out of
+the schematic, and signoff catches it on the release case at tt, ss_hot, ss_cold and ff_cold.
+At ff_hot the released reference comes up by itself, from leakage, within about 0.5 us.
 
 `signoff/linamp.toml` includes the locked limits and adds the project's rows: the least phase
 margin over the levels (50 deg or more), the least gain margin (6 dB or more), the most 0 dB
-crossings (at most one), the peaking (3 dB or less), and the rows of benches still to come
-(`gm_ratio`, `branch_min_ratio`, `crosscheck_bandwidth`, `crosscheck_phase_margin`, `ripple`).
-With no layout, signoff holds every row on the schematic (items `ROW/schematic`). The worst
-corner of each from `signoff run signoff/linamp.toml`, run on the change that drew the schematic:
+crossings (at most one), the peaking (3 dB or less), the Gm ratio (1.2 or less), the least
+branch current over its value at 0.9 V (0.75 or more, the plan's 60 uA of 80 uA), the two
+cross-checks (a rise-time ratio of 0.9 to 1.1, and overshoots within 3 points) and the ripple
+(1 mV or less). With no layout, signoff holds every row on the schematic (items
+`ROW/schematic`). The worst corner of each from `signoff run signoff/linamp.toml`, run on the
+change that added the last benches:
 
 | row | limit | schematic, worst corner |
 |---|---|---|
 | quiescent current | 1.5 mA | 1.366 mA, ff_hot |
-| phase margin at 0.9 V | 50 deg | 58.04 deg, ff_hot |
-| closed-loop bandwidth | 40 MHz | 63.96 MHz at 1.5 V, ss_hot |
-| THD at 5 MHz, 1 Vpp | -40 dBc | -44.85 dBc, ss_hot |
-| least level phase margin | 50 deg | 53.00 deg, ff_cold |
-| least level gain margin | 6 dB | 6.98 dB, ff_cold |
+| phase margin at 0.9 V | 50 deg | 58.31 deg, ff_cold |
+| closed-loop bandwidth | 40 MHz | 62.10 MHz at 1.5 V, ss_hot |
+| THD at 5 MHz, 1 Vpp | -40 dBc | -44.41 dBc, ss_hot |
+| offset sigma, 30 samples | 3 mV | 1.406 mV, ss_cold |
+| start-up ratio | 0.95 to 1.05 | 0.9944 ff_cold, 1.0083 ss_cold |
+| least level phase margin | 50 deg | 53.56 deg, ff_cold |
+| least level gain margin | 6 dB | 6.50 dB, ff_cold |
 | most 0 dB crossings | 1 | 1 |
-| peaking | 3 dB | 1.49 dB, ff_cold |
+| peaking | 3 dB | 1.91 dB, ff_cold |
+| Gm ratio, 0.4 V to 1.4 V | 1.2 | 1.2079 at ff_hot, missed |
+| least branch ratio | 0.75 | 0.952, ff_hot |
+| rise-time ratio | 0.9 to 1.1 | 0.936 ss_cold, 0.958 ff_hot |
+| overshoot agreement | within 3 points | 3.31 points at ff_hot, missed |
+| ripple | 1 mV | 0.0105 mV, ss_hot |
+| slew rate (stretch) | 100 V/us | 43.86 V/us, ss_hot |
+
+Two rows miss on the schematic and stand in `signoff/pending` with their figures. The Gm
+ratio reads 1.2079 at ff_hot: the hand-over bump near 1 V is 1.21 times the p pair's Gm alone
+at 0.4 V, and a narrower n pair that met the ratio lost THD and bandwidth. The overshoot that
+T / (1 + T) implies at ff_hot is 15.18 %, against 11.87 % from the step, while the closed-loop
+AC response from INP implies 12.42 %: the follower has a path from its input that the loop gain
+does not hold.
 
 `tests/agreement.test` runs the `op`, `tian` and `thd` benches at tt and holds the sizing's
 prediction to them: supply current within 3 %, UGF within 10 %, phase margin within 5 deg and
-THD within 3 dB (1.0971 against 1.097 mA, 112.61 against 112.7 MHz, 64.69 against 64.7 deg,
--48.84 against -48.8 dBc). `tests/benches.test` checks `post.tcl` on made-up runs and compares
+THD within 3 dB (1.0971 against 1.097 mA, 111.41 against 111.5 MHz, 65.09 against 65.1 deg,
+-48.39 against -48.3 dBc). `tests/benches.test` checks `post.tcl` on made-up runs and compares
 the Tian probe at tt with the same loop broken by a 1 kH inductor and driven through 1 F:
-64.69 against 65.29 deg of phase margin.
+65.09 against 65.71 deg of phase margin. `tests/step.test` checks the transform on a two-pole
+response with a closed-form step, and holds the rising slew at tt (55.84 V/us) to 0.45 to 0.70
+of the p tail's 229.8 uA into both compensation arrays (2.301 pF, 99.9 V/us), and below the
+falling edge. `tests/icmr.test` compares the Gm ratio at tt with two separate operating
+points (1.1998 against 1.1973) and `tests/startup.test` the reference current with the core's
+VGS over the ladder's kit resistance (11.48638 uA both).
 
-The `thd` bench's `branch_min_ratio` reads the right output cascode by its schematic device,
-which an extracted netlist will not have. The bench decks also carry xschem's copies of the
-parts' subcircuits, which ngspice reports as redefinitions of the ones signoff supplies.
+The `thd` and `icmr` benches read device currents and transconductances by their schematic
+names, which an extracted netlist will not have. The bench decks also carry xschem's copies of
+the parts' subcircuits, which ngspice reports as redefinitions of the ones signoff supplies.
 
 ## Open items
 
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
-primitives and the amplifier's parts sign off, the schematic holds every row whose bench
-exists, and what remains open is the amplifier's layout, its other benches, its faults and
-its views. The reasons of the amplifier's rows carry the sizing
-prediction's worst figures. The design review and its follow-up are tracked in
-`doc/design_review.rst`.
+primitives and the amplifier's parts sign off, the schematic holds every row but the Gm ratio
+and the overshoot agreement at ff_hot, and what remains open is the amplifier's layout, the
+envelope bench, the faults that need the layout and the views. The reasons of the
+amplifier's rows carry the schematic's worst figures. The design review and its follow-up are
+tracked in `doc/design_review.rst`.

@@ -17,7 +17,7 @@ The Vgs/R reference is the one closed form left. The core (nfet_01v8 1.6/2) has 
 0.895 V at 11.5 uA in its tt table, so the resistor is 77.8 kohm, drawn as four 40.18 um
 segments of res_high_po_0p69. The whole-amplifier run then puts the reference at 11.49 uA at
 tt. The MIM units follow from the kit's card (2 fF/um2 and 0.15 um of edge growth), so 1.2 pF
-is one 24.34 um unit. The damper's 761 ohm is less than two 0.51 um segments of 0p69, the
+is one 24.34 um unit and the top compensation's 1.3 pF one 25.35 um unit. The damper's 761 ohm is less than two 0.51 um segments of 0p69, the
 shortest ladder that `res_ladder` draws, so it is two 0.51 um segments of 1p41 (791 ohm).
 Every other size is the reference point's, apart from the changes below.
 
@@ -158,11 +158,51 @@ The mirror is 5/1 x 16, the length of the first sizing. The phase margin it cost
 least level margin at 52.9 deg and the margin at 0.9 V at 57.8 deg (ff 85 C), the reference
 point's 53.0 and 57.9 deg.
 
+### Junctions
+
+Every device of the prediction first had no drain or source junction, as in the schematic's
+LVS netlist. The kit's xschem symbol, in its simulation form, gives each finger a whole
+unshared contacted column of each, and with those the stability rows missed: the phase margin
+at 0.9 V fell to 51.8 deg at ff -40 C, the least level phase margin to 47.6 deg and gain margin
+to 5.50 dB, and the peaking rose to 3.48 dB. In the primitives neighbouring fingers share their
+columns, so each finger owns half of one on each side (0.145 W um2 and W + 0.29 um of
+perimeter), and the netlists now carry that. With half columns the margins came back to
+55.7 deg at 0.9 V and 51.0 deg and 6.36 dB over the levels. The top compensation array went
+from 1.2 pF to 1.3 pF to win back what the junctions took:
+
+| junctions, top compensation | phase margin at 0.9 V | least level phase margin, gain margin | THD at ss 85 C |
+|---|---|---|---|
+| none, 1.2 pF | 57.8 deg | 52.9 deg, 6.98 dB | -44.8 dBc |
+| whole columns, 1.2 pF | 51.8 deg | 47.6 deg, 5.50 dB | -44.3 dBc |
+| whole columns, 1.42 pF and 1.2 pF at the bottom | 60.1 deg | 55.8 deg, 6.38 dB | -43.5 dBc |
+| half columns, 1.2 pF | 55.7 deg | 51.0 deg, 6.36 dB | -44.7 dBc |
+| half columns, 1.3 pF | 58.0 deg | 53.4 deg, 6.47 dB | -44.4 dBc |
+
+The last line is the design. The layout's own junctions and wiring will come on top of these,
+so the margins over the targets are what layout may spend.
+
+### The Gm ratio
+
+The `icmr` bench on the schematic reads the input Gm's largest over its least, from 0.4 V to
+1.4 V, at 1.2079 at ff 85 C against the project row's 1.2, and 1.1973 at tt. The least is the
+p pair alone at 0.4 V (1.67 mS at ff 85 C) and the largest the hand-over near 1 V (2.02 mS),
+where both pairs run at part of their tail in moderate inversion; the n pair alone at 1.4 V
+gives 1.84 mS. One attempt so far, with a sweep of the sizing's netlist like the bench's:
+
+| n input pair a side | Gm ratio tt / ff 85 C | THD at ss 85 C | bandwidth at 1.5 V, ss 85 C |
+|---|---|---|---|
+| 16 fingers (the design) | 1.200 / 1.210 | -44.4 dBc | 62.2 MHz |
+| 12 fingers | 1.172 / 1.178 | -42.6 dBc | 54.8 MHz |
+
+The narrower pair met the ratio but lowered the Gm above the hand-over, where the THD sine
+spends half its time, and missed the THD and bandwidth targets. The design keeps 16 fingers,
+and the row stands in `signoff/pending` as a miss with its figure.
+
 ## Result
 
 `sizing/linamp_prediction.txt` holds the figures. The prediction meets every target of the
-architecture's Budgets table at all five corners. The slew rate, a stretch row, stays at 46.1
-to 77.3 V/us on the rising edge against 100 V/us, as the architecture found for the reference
+architecture's Budgets table at all five corners. The slew rate, a stretch row, stays at 43.7
+to 73.6 V/us on the rising edge against 100 V/us, as the architecture found for the reference
 point. The planted faults are predicted as follows. The halved output pfet fails the
 bandwidth row at 1.5 V at four corners, where OUT stops short of the level, and the THD row
 only at ss 85 C. Opening the top compensation array fails phase margin at every corner. The
