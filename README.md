@@ -42,8 +42,8 @@ On a fresh machine, from the repository's root:
 linamp sizes and prediction (about 90 s), `make schematic` the linamp top schematic and symbol
 from the parts' symbols, and `make linamp` the amplifier's netlist and bench decks.
 
-`.ci/run` installs what the job uses, runs both, checks that `make sizing` and
-`make schematic` write the committed files unchanged, and prints the open items.
+`.ci/run` installs what the job uses, runs both, checks that `make sizing`, `make schematic`
+and `make check` write the committed files unchanged, and prints the open items.
 
 ## How a cell is built
 
@@ -194,7 +194,8 @@ both.
 
 Every cell passes drc, lvs and pex in `signoff run signoff/primitives.toml` (the
 clean-clone CI run of commit 17ddb0c, 2026-12-20, verdict SIGNOFF PASS, which gave the same
-areas as the run of c06a377 for every cell that both hold). The area is
+areas as the run of c06a377 for every cell that both hold). The 53 linamp parts pass as well,
+in the clean-clone CI run of commit 8491ace. The area is
 signoff's `CELL.area_um2`, the bounding box of the GDS that Magic writes, which includes the
 implant layers. It exceeds the drawn box of an nfet array by the 0.025 um that the p-tap
 implant reaches below the body pad.
@@ -372,8 +373,8 @@ and `decks/` (netlist and benches), `linamp_measure.tcl` (figures from the runs)
 `linamp_predict.tcl` and `linamp_report.tcl`.
 
 The prediction meets every target of the architecture's Budgets table at all five corners.
-The worst corner of each, from the run of `make sizing` committed with the last benches (about
-90 s on 2 cores):
+The worst corner of each, from the run of `make sizing` committed with 8491ace, which its
+clean-clone CI run regenerated unchanged (87 s on 2 cores):
 
 | figure | target | predicted, worst corner |
 |---|---|---|
