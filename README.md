@@ -440,6 +440,7 @@ mostly with the tested arithmetic of `sizing/linamp_measure.tcl`.
 | `crosscheck` | `pm_agreement` and `bw_ratio`: the step that T / (1 + T) and the closed-loop AC imply, transformed numerically (`benches/linamp/transform.tcl`), against the 20 mV step |
 | `startup` | `bias_ratio` after 1 us and 100 us supply ramps and after a release from a reference held dead at full supply |
 | `icmr` | `gm_ratio`, `overlap_mv` and `branch_min_ratio` over a common-mode sweep of the follower |
+| `envelope` | `track_err_pct`, the RMS of OUT less the input delayed to fit it best, over the 1.2 V swing, and `papr_db` of the drive |
 
 Each large step of `step` runs from its own operating point, because the gm control's
 reference recovers from each edge with a time constant of about 0.2 us. The `startup` bench
@@ -448,6 +449,16 @@ reads the reference current through a replica of its ladder driven from X, so th
 still work on an extracted netlist. The `no_startup` fault takes the start-up branch out of
 the schematic, and signoff catches it on the release case at tt, ss_hot, ss_cold and ff_cold.
 At ff_hot the released reference comes up by itself, from leakage, within about 0.5 us.
+
+`tools/envelope.tcl` writes the `envelope` bench's drive, `tests/cases/envelope/envelope.pwl`:
+65 equal tones over 20 MHz of baseband with seeded phases, the first draw whose complex
+baseband has a PAPR within 0.005 dB of the 6.7 dB of the 20 MHz LTE tests of *A Study on
+Envelope Tracking CMOS RF Power Amplifier for Mobile Applications*, section 2.4, then the
+magnitude shaped by its exponential detroughing function (section 3.4, equation 8) with alpha
+0.2 and scaled to 0.3 V to 1.5 V. One period of 3.2 us is sampled at 400 MS/s. The script
+refuses a file outside 6.7 +/- 0.1 dB and a PAPR that moves by more than 0.05 dB at twice the
+sample rate (6.6957 dB against 6.6973 dB). The bench reads the file through ngspice's
+`filesource`, because ngspice 45 refuses `PWL file=`, and runs for 6 s a corner.
 
 `signoff/linamp.toml` includes the locked limits and adds the project's rows: the least phase
 margin over the levels (50 deg or more), the least gain margin (6 dB or more), the most 0 dB
@@ -476,6 +487,7 @@ change that added the last benches:
 | overshoot agreement | within 3 points | 3.31 points at ff_hot, missed |
 | ripple | 1 mV | 0.0105 mV, ss_hot |
 | slew rate (stretch) | 100 V/us | 43.86 V/us, ss_hot |
+| tracking error (stretch) | 1 % | 0.473 %, ff_hot |
 
 Two rows miss on the schematic and stand in `signoff/pending` with their figures. The Gm
 ratio reads 1.2079 at ff_hot: the hand-over bump near 1 V is 1.21 times the p pair's Gm alone
@@ -505,6 +517,6 @@ the parts' subcircuits, which ngspice reports as redefinitions of the ones signo
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
 primitives and the amplifier's parts sign off, the schematic holds every row but the Gm ratio
 and the overshoot agreement at ff_hot, and what remains open is the amplifier's layout, the
-envelope bench, the faults that need the layout and the views. The reasons of the
+faults that need the layout and the views. The reasons of the
 amplifier's rows carry the schematic's worst figures. The design review and its follow-up are
 tracked in `doc/design_review.rst`.
