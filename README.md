@@ -466,8 +466,8 @@ crossings (at most one), the peaking (3 dB or less), the Gm ratio (1.2 or less),
 branch current over its value at 0.9 V (0.75 or more, the plan's 60 uA of 80 uA), the two
 cross-checks (a rise-time ratio of 0.9 to 1.1, and overshoots within 3 points) and the ripple
 (1 mV or less). With no layout, signoff holds every row on the schematic (items
-`ROW/schematic`). The worst corner of each from `signoff run signoff/linamp.toml`, run on the
-change that added the last benches:
+`ROW/schematic`). The worst corner of each from `signoff run signoff/linamp.toml` in the
+clean-clone CI run of commit 346b180:
 
 | row | limit | schematic, worst corner |
 |---|---|---|
