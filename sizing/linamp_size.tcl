@@ -79,15 +79,21 @@ namespace eval linamp {
 
 # Inputs
 
-proc linamp::read_budget {path} {
-    variable budget_units
-    variable number
+# The lines of a readable file; what names it in the refusal
+proc linamp::file_lines {path what} {
     if {![file readable $path]} {
-        error "linamp: no budget file $path"
+        error "linamp: no $what $path"
     }
     set handle [open $path]
     set lines [split [read $handle] \n]
     close $handle
+    return $lines
+}
+
+proc linamp::read_budget {path} {
+    variable budget_units
+    variable number
+    set lines [file_lines $path "budget file"]
     set budget {}
     set line_number 0
     foreach line $lines {
@@ -130,12 +136,7 @@ proc linamp::read_budget {path} {
 proc linamp::read_limits {path} {
     variable number
     variable spec_rows
-    if {![file readable $path]} {
-        error "linamp: no specification table $path"
-    }
-    set handle [open $path]
-    set lines [split [read $handle] \n]
-    close $handle
+    set lines [file_lines $path "specification table"]
     set limits {}
     set in_spec 0
     set line_number 0
