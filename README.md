@@ -310,7 +310,8 @@ on the extracted netlists at its five corners (tt, ss and ff at 85 C and -40 C).
 `benches/mirror.sp` feeds each mirror its reference current and holds OUT at the REF voltage
 with a voltage-controlled source, so both drains sit at the same voltage. It prints
 `ratio_err_pct` = |Iout / (N Iref) - 1| x 100. The tail and summing mirrors run at their
-linamp currents (50 uA into 1:4, 40 uA into 1:2), the others at 5 uA to 20 uA.
+linamp currents (50 uA into 1:4, 40 uA into 1:2), the others at one current each
+(`mirror_p_min` 5 uA, `mirror_n_min` 10 uA, `mirror_n_large` and `mirror_p_large` 20 uA).
 
 `benches/ladder.sp` holds 1 V across each ladder and prints `ratio_err_pct`, the largest
 |tap voltage / ideal tap voltage - 1| x 100 of its taps. `benches/mimcap.sp` drives each group's
@@ -329,11 +330,13 @@ high-gain loop moves GA until the two drains match, and `vos_uv` is |GA - GB|.
 | ladder tap error | 0.5 % | `ladder_bias` | 1.0e-6 % | ff_cold |
 | MIM value error | 3 % | `mim_min` | 2.53 % | ff_hot and ff_cold |
 
-The figures are from the same run as the areas above. The worst pair is close to its limit.
-Its remaining offset comes from source-side wiring: shorting every S resistor of the
-extracted netlist takes it to 0.2 uV. The extraction joins the two sides of the right-hand
-dummy into one node, which gives the A finger beside it a second contact path that the
-left-hand end does not have.
+The figures are from the same run as the areas above. At 20 uA both smallest mirrors fail the
+1 % row.
+
+The worst pair is close to its limit. Its remaining offset comes from source-side wiring:
+shorting every S resistor of the extracted netlist takes it to 0.2 uV. The extraction joins
+the two sides of the right-hand dummy into one node, which gives the A finger beside it a
+second contact path that the left-hand end does not have.
 
 `tests/crosscheck.test` checks the benches against a second calculation on the schematic
 netlists at tt. The figures here are those it printed in the clean-clone CI run of e3ffcd2.
@@ -517,6 +520,8 @@ the parts' subcircuits, which ngspice reports as redefinitions of the ones signo
 `signoff/pending` lists every part of the plan that is not built or not met yet. The
 primitives and the amplifier's parts sign off, the schematic holds every row but the Gm ratio
 and the overshoot agreement at ff_hot, and what remains open is the amplifier's layout, the
-faults that need the layout and the views. The reasons of the
-amplifier's rows carry the schematic's worst figures. The design review and its follow-up are
-tracked in `doc/design_review.rst`.
+faults that need the layout and the views. With the part cells' own extraction in place of
+their schematics, the phase margin at 0.9 V already fails the specification at ff_cold and
+ff_hot, mostly through the input pairs' gate wiring, so the part cells must change before the
+layout can meet it. The reasons of the amplifier's rows carry the schematic's worst figures.
+The design review and its follow-up are tracked in `doc/design_review.rst`.
